@@ -1,0 +1,15 @@
+* ============================================================================
+* fixture.sp  bench parts shared by the LNA benches
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Reference current source, sg13_hv_pmos mirror from vdd
+* ----------------------------------------------------------------------------
+* The ideal current is drawn from iset. Long channels give the output
+* an impedance in the megohms, as an on-chip reference would have.
+.subckt bench_iref iset iref vdd
+Xdiode iset iset vdd vdd  sg13_hv_pmos w=40u l=2u ng=8
++      as=6.8p ad=6.8p ps=50u pd=50u
+Xout   iref iset vdd vdd  sg13_hv_pmos w=40u l=2u ng=8
++      as=6.8p ad=6.8p ps=50u pd=50u
+.ends bench_iref

@@ -1,0 +1,34 @@
+* LNA S-parameters, both band settings
+.include ../circuits/lna_core.sp
+.include ../circuits/lna.sp
+.include fixture.sp
+
+.param band_high=0
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iset  iset 0 100u
+Xiref iset iref vdd  bench_iref
+
+* band pin through 1 kohm
+Vband bsrc 0 {band_high*vdd}
+Rband bsrc band 1k
+
+* ports
+V1    rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2    rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+Xdut  rfin rfout band iref vdd 0  lna
+
+.control
+set num_threads=1
+sp lin 1991 0.1e9 20e9
+let Rbase = 50
+wrs2p lna_low.s2p
+alterparam band_high=1
+reset
+sp lin 1991 0.1e9 20e9
+let Rbase = 50
+wrs2p lna_high.s2p
+.endc
+.end

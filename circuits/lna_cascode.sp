@@ -1,0 +1,30 @@
+* ============================================================================
+* lna_cascode.sp  input cascode, Q1 and Q2
+* ============================================================================
+
+.subckt lna_cascode base emit tank bline vdd vss
+
+* Q1, 8 x 5 emitters at 0.1 mA each, 40 times the reference
+Xq1a  cas base emit vss  npn13G2 Nx=5
+Xq1b  cas base emit vss  npn13G2 Nx=5
+Xq1c  cas base emit vss  npn13G2 Nx=5
+Xq1d  cas base emit vss  npn13G2 Nx=5
+Xq1e  cas base emit vss  npn13G2 Nx=5
+Xq1f  cas base emit vss  npn13G2 Nx=5
+Xq1g  cas base emit vss  npn13G2 Nx=5
+Xq1h  cas base emit vss  npn13G2 Nx=5
+
+* base ballast, 1/40 of the reference's
+Xrb1  bline base vss  rppd w=0.5u l=4.7u     ; 2.5 kohm, far above the source seen at the base
+
+* cascode, 1 mA an emitter for a small collector load on the tank
+Xq2   tank cbase cas vss  npn13G2 Nx=4
+Xrc2  vdd cbase vss  rppd w=0.5u l=3.6u      ; 2 kohm, damps the base
+Xcc2  cbase vdd  cap_cmim w=25u l=25u        ; 0.94 pF to vdd, so a supply edge lifts the base with the tank
+
+* wire loads, estimates
+Xwb   base vss  cparasitic c=15f
+Xwe   emit vss  cparasitic c=10f
+Xwc   cas  vss  cparasitic c=5f
+
+.ends lna_cascode
