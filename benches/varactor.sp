@@ -1,15 +1,44 @@
-* varactor bench
+* Varactor admittance at 5.5 GHz, both band settings
+* ============================================================================
+* varactor.sp  capacitance and Q of the switched tank capacitor
+* ============================================================================
 .include ../circuits/lna_core.sp
-vt tank 0 {vdd} ac 1
-vb band 0 0
-Xv tank band 0 lna_varactor
-Xdw   tank wsub  ddnwpsub w=30u l=20u
-Xrsub wsub 0  Rparasitic r=200
+
+.param band_high=0
+
+* tank held at VDD, AC drive
+Vtank tank 0 dc {vdd} ac 1
+
+* band pin through 1 kohm
+Vband bsrc 0 {band_high*vdd}
+Rband bsrc band 1k
+
+Xvar  tank band 0  lna_varactor
+
+* well junction, as placed in lna_core
+Xdw   tank wsub  ddnwpsub w=20u l=15u
+Xrsub wsub 0  Rparasitic r=100
+
 .control
+set num_threads=1
+
+* lower setting
 ac lin 1 5.5e9 5.5e9
-let y = -i(vt)
-let c = imag(y)/(2*pi*5.5e9)
-print c
-echo "c_low_ff = $&c"
+let c_low_ff = imag(-i(vtank))/(2*pi*5.5e9)*1e15
+let q_low = imag(-i(vtank))/real(-i(vtank))
+echo "c_low_ff = $&c_low_ff"
+echo "q_low = $&q_low"
+
+* upper setting
+alterparam band_high=1
+reset
+ac lin 1 5.5e9 5.5e9
+let c_high_ff = imag(-i(vtank))/(2*pi*5.5e9)*1e15
+let q_high = imag(-i(vtank))/real(-i(vtank))
+echo "c_high_ff = $&c_high_ff"
+echo "q_high = $&q_high"
+
+let cap_ratio = ac1.c_low_ff/c_high_ff
+echo "cap_ratio = $&cap_ratio"
 .endc
 .end

@@ -14,6 +14,9 @@ Xq1f  cas base emit vss  npn13G2 Nx=5
 Xq1g  cas base emit vss  npn13G2 Nx=5
 Xq1h  cas base emit vss  npn13G2 Nx=5
 
+* base-emitter capacitor, lowers the input Q for a wide match
+Xcx   base emit  cap_cmim w=18u l=18u          ; 0.49 pF, 1.3 times Q1's own
+
 * base ballast, 1/40 of the reference's
 Xrb1  bline base vss  rppd w=0.5u l=4.7u     ; 2.5 kohm, far above the source seen at the base
 
