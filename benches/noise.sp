@@ -32,7 +32,9 @@ set num_threads=1
 * lower setting
 noise v(rfout) Vsrc lin 136 5.15e9 5.825e9
 setplot noise1
-let nf_low_db = vecmax(10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50)))
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_low_db = vecmax(nf)
+wrdata nf_low.txt nf
 echo "nf_low_db = $&nf_low_db"
 
 * upper setting
@@ -40,7 +42,9 @@ alterparam band_high=1
 reset
 noise v(rfout) Vsrc lin 136 5.15e9 5.825e9
 setplot noise3
-let nf_high_db = vecmax(10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50)))
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_high_db = vecmax(nf)
+wrdata nf_high.txt nf
 echo "nf_high_db = $&nf_high_db"
 
 let nf_db = nf_high_db

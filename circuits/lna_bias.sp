@@ -5,20 +5,35 @@
 .subckt lna_bias iref bline vdd vss
 
 * reference, one emitter at 0.1 mA
-Xrcr  iref rcol vss  rppd w=0.5u l=5.4u         ; 0.3 V, keeps the reference below 1.5 V
-Xqr   rcol rbase remit vss  npn13G2 Nx=1
-Xrbr  bline rbase vss  rppd w=0.5u l=19u b=9    ; 40 times Q1's ballast, in ten segments
-Xrer  remit vss vss  rppd w=2u l=0.1u           ; 40 times Q1's emitter path
+Xrcr  iref rcol vss  rppd w=0.5u l=5.4u          ; 2.9 kohm, drops 0.29 V to keep the reference below 1.5 V
+Xqr   rcol rbase remit vss  npn13G2 Nx=1         ; one emitter, the unit of the mirror ratios
+Xrbr  bline rbase vss  rppd w=0.5u l=19.2u b=9   ; 101 kohm, 40 times Rb1, ten segments
+Xrer  remit vss vss  rppd w=10u l=0.5u           ; 20 ohm, centres Q1 and Q4 on their ratios
 
-* beta helper, lv NMOS, drain fed through a resistor to hold Vds
-Xmh   hdrain iref bline vss  sg13_lv_nmos w=10u l=0.5u ng=4
-+     as=2.7p ad=2.7p ps=14u pd=14u
-Xrhd  vdd hdrain vss  rppd w=0.5u l=4u          ; drain drop
-Xrbl  bline vss vss  rppd w=0.5u l=30u          ; bleed, sets the helper's current
+* Q1's emitter returns through Le (1.2 ohm) and Q4's goes straight to vss,
+* so one emitter resistor cannot match both. Xrer lies between 0 and 40 Le.
 
-* keep-alive and compensation
-Xmk   iref vss vdd vdd  sg13_hv_pmos w=0.5u l=20u
-+     as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xcc   iref vss  cap_cmim w=20u l=20u            ; dominant pole of the loop
+* beta helper
+Xmh   hdrain iref bline vss  sg13_lv_nmos w=20u l=0.5u ng=8 ; wide, for a small Vgs at ss_cold
++     as=4.55p ad=3.8p ps=28.6u pd=23.0u
+Xrhd  vdd hdrain vss  rppd w=0.5u l=11.4u        ; 5.9 kohm, holds the helper's Vds below 1.2 V
+Xrbl  bline vss vss  rppd w=0.5u l=15.9u         ; 8.2 kohm, 0.1 mA floor under the helper
+
+* The bleed carries most of the helper's current, so the drain drop stays
+* when the reference is off. Xrhd is 0.72 Xrbl, which holds the helper's Vds
+* between 0.3 V (ss_cold, reference on) and 1.1 V (ff_hot, reference off).
+
+* keep-alive
+Xrk   vdd iref vss  rppd w=0.5u l=57u b=19       ; 0.59 Mohm, 2.2 uA at ff_hot with the reference off
+
+* compensation, dominant pole at iref
+Xcca  iref vss  cap_cmim w=50u l=50u             ; 4 x 3.76 pF, for Q4 overshoot near 12% at ff_cold
+Xccb  iref vss  cap_cmim w=50u l=50u
+Xccc  iref vss  cap_cmim w=50u l=50u
+Xccd  iref vss  cap_cmim w=50u l=50u
+
+* wire loads, estimates
+Xwl   bline vss  cparasitic c=20f
+Xwr   rbase vss  cparasitic c=2f
 
 .ends lna_bias

@@ -28,7 +28,7 @@ Xq4j  sink sbase vss vss  npn13G2 Nx=5
 Xq4k  sink sbase vss vss  npn13G2 Nx=5
 Xq4l  sink sbase vss vss  npn13G2 Nx=5
 Xq4m  sink sbase vss vss  npn13G2 Nx=5
-Xrb4  bline sbase vss  rppd w=0.5u l=2.9u       ; 4/6.5 of Q1's ballast
+Xrb4  bline sbase vss  rppd w=0.5u l=2.79u      ; 1.56 kohm, 4/6.5 of Q1's ballast
 Xcb4  sbase vss  cap_cmim w=10u l=10u           ; keeps the follower swing off the base line
 
 * wire loads, estimates

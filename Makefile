@@ -1,0 +1,57 @@
+# ============================================================================
+# Makefile  main job, tests and records of the LNA
+# ============================================================================
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := sp noise varactor bias tran
+RESULTS := build/results
+
+.PHONY: all setup test records clean
+
+# ----------------------------------------------------------------------------
+# Main job: every bench at the typical corner, table and plots
+# ----------------------------------------------------------------------------
+
+all: $(VENV)/.done
+	mkdir -p $(RESULTS)
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > $(RESULTS)/$$bench.txt || exit 1; \
+	  cat $(RESULTS)/$$bench.txt; \
+	done
+	$(PYTHON) measure/results.py $(RESULTS) build/signoff doc/plots
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: $(VENV)/.done
+	$(PYTHON) -m pytest -q tests
+	cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# One-off records, kept in the design review
+# ----------------------------------------------------------------------------
+
+records: $(VENV)/.done
+	mkdir -p $(RESULTS)
+	signoff sim signoff/lna.toml noise --corner tt --samples 0 --at load_noisy=1 | tee $(RESULTS)/noise_noisy_load.txt
+	rm -rf build/records/rfmode0 && mkdir -p build/records/rfmode0
+	cp -r circuits benches measure signoff build/records/rfmode0/
+	sed -i 's/rfmode=1/rfmode=0/' build/records/rfmode0/circuits/lna_varactor.sp
+	cd build/records/rfmode0 && signoff sim signoff/lna.toml varactor --corner tt --samples 0 | tee ../../results/varactor_rfmode0.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+* LNA bias mirror, reference held off and then stepped
+* ============================================================================
+* bias.sp  bias mirror with the reference off, then stepped
+* ============================================================================
+.include ../circuits/lna_core.sp
+.include ../circuits/lna.sp
+.include fixture.sp
+
+* ----------------------------------------------------------------------------
+* Supply and reference
+* ----------------------------------------------------------------------------
+Vdd    vdd   0  {vdd}
+Iset   iset  0  pwl(0 0 200n 0 201n 100u)
+Xiref  iset  iref  vdd  bench_iref
+
+* ----------------------------------------------------------------------------
+* Ports, band pin and LNA
+* ----------------------------------------------------------------------------
+Rsrc   rfin   0     50
+Rload  rfout  0     50
+Vband  bsrc   0     0
+Rband  bsrc   band  1k
+
+Xdut   rfin rfout band iref vdd 0  lna
+
+* ----------------------------------------------------------------------------
+* Saved vectors
+* ----------------------------------------------------------------------------
+.save v(vdd) v(iref) v(xdut.emit) v(xdut.xcore.bline)
++     v(xdut.xcore.xcas.cas) v(xdut.xcore.xfol.sink) v(xdut.xcore.xbia.hdrain)
++     v(xdut.xcore.xbia.rcol) v(xdut.xcore.xbia.remit)
++     @q.xdut.xcore.xcas.xq1a.qnpn13g2[ic] @q.xdut.xcore.xcas.xq1b.qnpn13g2[ic]
++     @q.xdut.xcore.xcas.xq1c.qnpn13g2[ic] @q.xdut.xcore.xcas.xq1d.qnpn13g2[ic]
++     @q.xdut.xcore.xcas.xq1e.qnpn13g2[ic] @q.xdut.xcore.xcas.xq1f.qnpn13g2[ic]
++     @q.xdut.xcore.xcas.xq1g.qnpn13g2[ic] @q.xdut.xcore.xcas.xq1h.qnpn13g2[ic]
++     @q.xdut.xcore.xfol.xq4a.qnpn13g2[ic] @q.xdut.xcore.xfol.xq4b.qnpn13g2[ic]
++     @q.xdut.xcore.xfol.xq4c.qnpn13g2[ic] @q.xdut.xcore.xfol.xq4d.qnpn13g2[ic]
++     @q.xdut.xcore.xfol.xq4e.qnpn13g2[ic] @q.xdut.xcore.xfol.xq4f.qnpn13g2[ic]
++     @q.xdut.xcore.xfol.xq4g.qnpn13g2[ic] @q.xdut.xcore.xfol.xq4h.qnpn13g2[ic]
++     @q.xdut.xcore.xfol.xq4i.qnpn13g2[ic] @q.xdut.xcore.xfol.xq4j.qnpn13g2[ic]
++     @q.xdut.xcore.xfol.xq4k.qnpn13g2[ic] @q.xdut.xcore.xfol.xq4l.qnpn13g2[ic]
++     @q.xdut.xcore.xfol.xq4m.qnpn13g2[ic]
+
+.control
+set num_threads=1
+
+* The step lands at 200 ns. The last 40 ns are taken as the final value.
+tran 0.1n 600n
+
+* collector currents
+let q1 = @q.xdut.xcore.xcas.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xcas.xq1b.qnpn13g2[ic]
++      + @q.xdut.xcore.xcas.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xcas.xq1d.qnpn13g2[ic]
++      + @q.xdut.xcore.xcas.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xcas.xq1f.qnpn13g2[ic]
++      + @q.xdut.xcore.xcas.xq1g.qnpn13g2[ic] + @q.xdut.xcore.xcas.xq1h.qnpn13g2[ic]
+let q4 = @q.xdut.xcore.xfol.xq4a.qnpn13g2[ic] + @q.xdut.xcore.xfol.xq4b.qnpn13g2[ic]
++      + @q.xdut.xcore.xfol.xq4c.qnpn13g2[ic] + @q.xdut.xcore.xfol.xq4d.qnpn13g2[ic]
++      + @q.xdut.xcore.xfol.xq4e.qnpn13g2[ic] + @q.xdut.xcore.xfol.xq4f.qnpn13g2[ic]
++      + @q.xdut.xcore.xfol.xq4g.qnpn13g2[ic] + @q.xdut.xcore.xfol.xq4h.qnpn13g2[ic]
++      + @q.xdut.xcore.xfol.xq4i.qnpn13g2[ic] + @q.xdut.xcore.xfol.xq4j.qnpn13g2[ic]
++      + @q.xdut.xcore.xfol.xq4k.qnpn13g2[ic] + @q.xdut.xcore.xfol.xq4l.qnpn13g2[ic]
++      + @q.xdut.xcore.xfol.xq4m.qnpn13g2[ic]
+
+* terminal voltages
+let q1_vce     = v(xdut.xcore.xcas.cas) - v(xdut.emit)
+let q4_vce     = v(xdut.xcore.xfol.sink)
+let ref_vce    = v(xdut.xcore.xbia.rcol) - v(xdut.xcore.xbia.remit)
+let helper_vds = v(xdut.xcore.xbia.hdrain) - v(xdut.xcore.bline)
+let headroom   = v(vdd) - v(iref)
+
+* The varactor's RF-mode internal nodes jump when the transient leaves the
+* operating point, and the tank rings for some picoseconds. Maxima are taken
+* from 20 ns on.
+
+* reference off
+meas tran q1_vce_off_v  max q1_vce  from=20n to=200n
+meas tran q4_vce_off_v  max q4_vce  from=20n to=200n
+
+* whole run
+meas tran helper_vds_max_v  max helper_vds  from=20n to=600n
+meas tran ref_vce_max_v     max ref_vce     from=20n to=600n
+
+* reference on
+meas tran q1_peak          max q1        from=200n to=600n
+meas tran q4_peak          max q4        from=200n to=600n
+meas tran q1_final         avg q1        from=560n to=600n
+meas tran q4_final         avg q4        from=560n to=600n
+meas tran iref_headroom_v  avg headroom  from=560n to=600n
+
+* overshoot and final currents
+let q1_ma        = 1000*q1_final
+let q4_ma        = 1000*q4_final
+let q1_overshoot = 100*(q1_peak/q1_final - 1)
+let q4_overshoot = 100*(q4_peak/q4_final - 1)
+let overshoot    = q1_overshoot
+if q4_overshoot > q1_overshoot
+  let overshoot = q4_overshoot
+end
+
+echo "q1_ma = $&q1_ma"
+echo "q4_ma = $&q4_ma"
+echo "q1_overshoot_pct = $&q1_overshoot"
+echo "q4_overshoot_pct = $&q4_overshoot"
+echo "overshoot_pct = $&overshoot"
+.endc
+.end

@@ -1,0 +1,91 @@
+# ============================================================================
+# results.py  typical-corner table and plots of the main job
+# ============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+import skrf  # noqa: E402
+
+SETTING_NAMES = {"low": "lower setting", "high": "upper setting"}
+FIGURE_LINE = re.compile(r"^(\w+) tt: (.*)$")
+
+
+class ResultsError(Exception):
+    pass
+
+
+def read_figures(path):
+    """The figures that `signoff sim` printed for one bench at tt."""
+    for line in Path(path).read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            pairs = [item.split("=", 1) for item in match[2].split(", ")]
+            if not all(len(pair) == 2 for pair in pairs):
+                raise ResultsError(f"{path}: unreadable figures: {match[2]}")
+            return match[1], {name: float(value) for name, value in pairs}
+    raise ResultsError(f"{path}: no line of figures at tt")
+
+
+def write_table(results, table):
+    lines = ["| Bench | Figure | Value at tt (schematic) |", "|---|---|---|"]
+    for path in sorted(Path(results).glob("*.txt")):
+        if path.stem not in ("sp", "noise", "varactor", "bias", "tran"):
+            continue
+        bench, figures = read_figures(path)
+        lines += [f"| {bench} | {name} | {value:.4g} |" for name, value in figures.items()]
+    Path(table).write_text("\n".join(lines) + "\n")
+
+
+def plot_s21(run, png):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for setting, colour in (("low", "tab:blue"), ("high", "tab:red")):
+        network = skrf.Network(str(Path(run) / f"lna_{setting}.s2p"))["4-7.5ghz"]
+        axes.plot(network.f / 1e9, 20 * np.log10(np.abs(network.s[:, 1, 0])), colour, label=SETTING_NAMES[setting])
+    for start, stop in ((5.15, 5.35), (5.47, 5.825)):
+        axes.axvspan(start, stop, color="0.9")
+    axes.axhline(12, color="0.4", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="Frequency (GHz)", ylabel="S21 (dB)", title="S21, tt, schematic")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def plot_nf(run, png):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for setting, colour in (("low", "tab:blue"), ("high", "tab:red")):
+        data = np.loadtxt(Path(run) / f"nf_{setting}.txt")
+        axes.plot(data[:, 0] / 1e9, data[:, 1], colour, label=SETTING_NAMES[setting])
+    axes.axhline(4.0, color="0.4", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="Frequency (GHz)", ylabel="Noise figure (dB)", title="Noise figure, tt, schematic", ylim=(0, 4.5))
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: results.py RESULTS SIGNOFF_BUILD PLOTS", file=sys.stderr)
+        return 2
+    results, build, plots = map(Path, argv)
+    plots.mkdir(parents=True, exist_ok=True)
+    try:
+        write_table(results, results / "table.md")
+        plot_s21(build / "lna.sim.sp/spec/sp/tt", plots / "s21_tt.png")
+        plot_nf(build / "lna.sim.noise/spec/noise/tt", plots / "nf_tt.png")
+    except (ResultsError, OSError, ValueError) as error:
+        print(f"results.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
