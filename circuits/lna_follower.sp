@@ -15,6 +15,9 @@ Xrbl  rfout vss vss  rppd w=0.5u l=1u           ; bleed
 
 * sink, 13 x 5 emitters, 65 times the reference
 Xrc4  fout sink vss  rppd w=10u l=0.5u          ; drops 0.12 V, so Q4 stays below 1.5 V
+
+* Q3 always carries the bleed, so Q4 stays below 1.5 V while it has no bias.
+Xrfb  fout vss vss  rppd w=0.5u l=27u           ; 14 kohm, 0.1 mA
 Xq4a  sink sbase vss vss  npn13G2 Nx=5
 Xq4b  sink sbase vss vss  npn13G2 Nx=5
 Xq4c  sink sbase vss vss  npn13G2 Nx=5
