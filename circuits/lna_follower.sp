@@ -13,7 +13,7 @@ Xrout fout ocap vss  rppd w=10u l=0.6u          ; series build-out, well short o
 Xcout ocap rfout  cap_cmim w=45u l=45u          ; 3 pF
 Xrbl  rfout vss vss  rppd w=0.5u l=1u           ; bleed
 
-* sink, 13 x 5 emitters, 65 times the reference
+* sink, 12 x 5 emitters, 60 times the reference
 Xrc4  fout sink vss  rppd w=10u l=0.5u          ; drops 0.12 V, so Q4 stays below 1.5 V
 
 * Q3 always carries the bleed, so Q4 stays below 1.5 V while it has no bias.
@@ -30,8 +30,7 @@ Xq4i  sink sbase vss vss  npn13G2 Nx=5
 Xq4j  sink sbase vss vss  npn13G2 Nx=5
 Xq4k  sink sbase vss vss  npn13G2 Nx=5
 Xq4l  sink sbase vss vss  npn13G2 Nx=5
-Xq4m  sink sbase vss vss  npn13G2 Nx=5
-Xrb4  bline sbase vss  rppd w=0.5u l=2.79u      ; 1.56 kohm, 4/6.5 of Q1's ballast
+Xrb4  bline sbase vss  rppd w=0.5u l=3.05u      ; 1.69 kohm, 40/60 of Q1's ballast
 Xcb4  sbase vss  cap_cmim w=10u l=10u           ; keeps the follower swing off the base line
 
 * wire loads, estimates
