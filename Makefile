@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp noise varactor bias tran
 RESULTS := build/results
 
-.PHONY: all setup test records clean
+.PHONY: all setup test tables records clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at the typical corner, table and plots
@@ -23,7 +23,7 @@ all: $(VENV)/.done
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > $(RESULTS)/$$bench.txt || exit 1; \
 	  cat $(RESULTS)/$$bench.txt; \
 	done
-	$(PYTHON) measure/results.py $(RESULTS) build/signoff doc/plots
+	$(PYTHON) -m measure.results $(RESULTS) build/signoff doc/plots
 
 setup: $(VENV)/.done
 
@@ -40,6 +40,10 @@ test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# datasheet tables from the last sign-off run
+tables: $(VENV)/.done
+	$(PYTHON) -m measure.corner_tables build/signoff/lna doc/corner_tables.rst
 
 # ----------------------------------------------------------------------------
 # One-off records, kept in the design review

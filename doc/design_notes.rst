@@ -66,3 +66,90 @@ The varactor's n-well to substrate junction is modelled with the kit's
 ddnwpsub and an estimated spreading resistance (Rparasitic). signoff takes
 neither inside a listed cell, so both sit in lna_core beside the varactor,
 and the varactor bench adds the same two devices. signoff/pending lists it.
+
+8. Helper Vds above 1.2 V
+=========================
+
+The helper's drain resistor carried only the base currents, so its drop
+vanished with the reference off and the helper reached 1.25 V at tt and
+1.44 V at ff_hot. An 8.2 kohm bleed from the base line to vss now gives the
+helper about 0.1 mA in every state, and its drain resistor is 0.72 times the
+bleed. The greatest Vds is 1.07 V (ff_hot, reference off).
+
+9. Keep-alive too small
+=======================
+
+A long sg13_hv_pmos (0.5/20 um) with its gate at vss gave a keep-alive of
+0.65% of the reference, and Q1 and Q4 reached 1.44 V at ff_hot with the
+reference off. The keep-alive is now a 0.59 Mohm rppd, 2.2% at ff_hot.
+
+10. Mirror overshoot of about 100%
+==================================
+
+With 0.6 pF at iref, V(iref) slewed past its final value on a reference step
+and Q4's current overshot by 87 to 115%. A speed-up capacitor across the
+reference's base ballast raised the phase margin but left 36%. Only a larger
+dominant pole worked: 16% at 11 pF and 12% at 15 pF, which was kept.
+
+11. Q1 at 1.9 V while the bias turns on
+=======================================
+
+In the transient from power-up Q1 reached 1.85 to 1.93 V at 2.1 V. Without
+bias current Q2 is cut off, and Q1's collector rises towards Q2's base. The
+keep-alive into 15 pF needs microseconds, so it cannot help during power-up.
+Bleeds of 14 kohm (0.1 mA) from Q1's collector and from Q3's emitter to vss
+now keep Q2 and Q3 conducting in every state. The highest Vce is 1.47 V at
+2.1 V over every corner.
+
+12. Q2 at 1.54 V under -21 dBm
+==============================
+
+With a peak gain near 21 dB the tank swing at -21 dBm lifted Q2's Vce to
+1.54 V at ff_cold. A larger base-emitter capacitor (0.7 pF) cut the gain by
+2 dB but raised the noise figure from 2.0 to 2.7 dB, and was rejected. The
+tank coil is now 1.0 nH instead of 1.2 nH, with more MOS capacitance, which
+lowers the tank impedance: peak gain 19 dB, Q2 at 1.47 V, noise figure
+2.07 dB at tt.
+
+13. Supply power over the limit with mismatch
+=============================================
+
+One of 20 mismatch samples drew 26.3 mW. The kit's mismatch model draws a
+10% area spread for every npn13G2 instance whatever its size, so the
+single-emitter reference sets a 7.5% spread on both Q1 and Q4. Q4 is now 60
+emitters instead of 65, which brings the nominal power to 21.6 mW and the
+worst sample to 24.5 mW.
+
+14. select_high of 2.9 dB at ss_hot
+===================================
+
+After the tank change of note 12 the centres sat at 5.30 and 5.95 GHz at
+ss_hot, and select_high fell to 2.9 dB. One more fixed single-finger
+capacitor moves both centres down by about 0.5%. select_high is now 3.4 dB
+at ss_hot and select_low 3.5 dB at ff_hot.
+
+15. Varactor start glitch in a transient
+========================================
+
+The kit's RF model of the MOS capacitor (rfmode=1) has non-quasi-static
+nodes that are not consistent with the operating point. On the first step of
+a transient the tank of a bare varactor jumps from 2.0 V to 3.6 V and rings
+for about 30 ps. The bias bench, which starts from an operating point at full
+supply, therefore reads its maxima from 20 ns on. The tran bench starts with
+the supply at 0 V and reads its maxima over the whole run.
+
+16. Tone gain read low in the transient
+=======================================
+
+Gear integration damps the tank, so the tran bench read the tone gain up to
+0.4 dB low at the 3 to 5 ps steps that the tones allow. A 17 GHz source
+driving 1 pF in the bench holds the step below 2 ps while the tones run,
+which leaves an error of about 0.05 dB.
+
+17. Q1 and Q4 off their ratios
+==============================
+
+Q1's emitter returns through the 1.2 ohm of Le and Q4's directly to vss, so
+no single emitter resistor on the reference centres both. With the 48 ohm
+that the ratio rule gives, Q4 ran 11.6% high. The reference's emitter
+resistor is 20 ohm, which leaves Q1 4.5% low and Q4 6% high at tt.

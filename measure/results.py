@@ -2,7 +2,6 @@
 # results.py  typical-corner table and plots of the main job
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
 
@@ -13,32 +12,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
+from measure.corner_tables import TableError, read_run  # noqa: E402
+
 SETTING_NAMES = {"low": "lower setting", "high": "upper setting"}
-FIGURE_LINE = re.compile(r"^(\w+) tt: (.*)$")
+BENCHES = ["sp", "noise", "varactor", "bias", "tran"]
 
 
-class ResultsError(Exception):
-    pass
-
-
-def read_figures(path):
-    """The figures that `signoff sim` printed for one bench at tt."""
-    for line in Path(path).read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            pairs = [item.split("=", 1) for item in match[2].split(", ")]
-            if not all(len(pair) == 2 for pair in pairs):
-                raise ResultsError(f"{path}: unreadable figures: {match[2]}")
-            return match[1], {name: float(value) for name, value in pairs}
-    raise ResultsError(f"{path}: no line of figures at tt")
-
-
-def write_table(results, table):
+def write_table(build, table):
+    """Every figure that each bench printed at tt, from its `signoff sim` run."""
     lines = ["| Bench | Figure | Value at tt (schematic) |", "|---|---|---|"]
-    for path in sorted(Path(results).glob("*.txt")):
-        if path.stem not in ("sp", "noise", "varactor", "bias", "tran"):
-            continue
-        bench, figures = read_figures(path)
+    for bench in BENCHES:
+        figures = read_run(Path(build) / f"lna.sim.{bench}" / "spec" / bench / "tt")
         lines += [f"| {bench} | {name} | {value:.4g} |" for name, value in figures.items()]
     Path(table).write_text("\n".join(lines) + "\n")
 
@@ -78,10 +62,10 @@ def main(argv):
     results, build, plots = map(Path, argv)
     plots.mkdir(parents=True, exist_ok=True)
     try:
-        write_table(results, results / "table.md")
+        write_table(build, results / "table.md")
         plot_s21(build / "lna.sim.sp/spec/sp/tt", plots / "s21_tt.png")
         plot_nf(build / "lna.sim.noise/spec/noise/tt", plots / "nf_tt.png")
-    except (ResultsError, OSError, ValueError) as error:
+    except (TableError, OSError, ValueError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,48 @@
+# ============================================================================
+# test_reports.py  tests of the datasheet and results scripts
+# ============================================================================
+
+import pytest
+
+from measure import corner_tables, results
+
+
+def write_runs(spec, text):
+    for bench in ("sp", "noise", "tran", "bias", "varactor"):
+        for corner in corner_tables.CORNERS:
+            folder = spec / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(text)
+
+
+def test_table_reads_each_corner(tmp_path):
+    names = {name for _, _, name, _, _ in corner_tables.ROWS}
+    write_runs(tmp_path, "".join(f"{name} = 1.5\n" for name in names) + "power_mw =  2.25e+01 at= 1e-9\n")
+    text = corner_tables.table(tmp_path)
+    supply = next(line for line in text.splitlines() if line.startswith("Supply power"))
+    assert supply.split()[-5:] == ["22.5"] * 5
+
+
+def test_table_missing_run_fails(tmp_path):
+    with pytest.raises(corner_tables.TableError):
+        corner_tables.table(tmp_path)
+
+
+def test_table_garbled_figure_fails(tmp_path):
+    write_runs(tmp_path, "power_mw = oops\n")
+    with pytest.raises(corner_tables.TableError):
+        corner_tables.table(tmp_path)
+
+
+def test_results_table_from_sim_runs(tmp_path):
+    for bench in results.BENCHES:
+        folder = tmp_path / f"lna.sim.{bench}" / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"{bench}_figure = 2.5\n")
+    results.write_table(tmp_path, tmp_path / "table.md")
+    assert "| tran | tran_figure | 2.5 |" in (tmp_path / "table.md").read_text()
+
+
+def test_results_missing_run_fails(tmp_path):
+    with pytest.raises(corner_tables.TableError):
+        results.write_table(tmp_path, tmp_path / "table.md")
