@@ -3,6 +3,7 @@
 # ============================================================================
 
 VENV    := build/venv
+BASE_PYTHON ?= python3
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
@@ -28,7 +29,7 @@ all: $(VENV)/.done
 setup: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
-	python3 -m venv $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 

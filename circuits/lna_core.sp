@@ -11,6 +11,7 @@ Xvar  tank band vss  lna_varactor
 * It stays here because signoff takes neither ddnwpsub nor Rparasitic in a listed cell.
 Xdw   tank wsub  ddnwpsub w=20u l=15u
 Xrsub wsub vss  Rparasitic r=100
+
 Xfol  tank rfout bline vdd vss  lna_follower
 Xbia  iref bline vdd vss  lna_bias
 .ends lna_core

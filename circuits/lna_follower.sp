@@ -15,9 +15,6 @@ Xrbl  rfout vss vss  rppd w=0.5u l=1u           ; bleed
 
 * sink, 12 x 5 emitters, 60 times the reference
 Xrc4  fout sink vss  rppd w=10u l=0.5u          ; drops 0.12 V, so Q4 stays below 1.5 V
-
-* Q3 always carries the bleed, so Q4 stays below 1.5 V while it has no bias.
-Xrfb  fout vss vss  rppd w=0.5u l=27u           ; 14 kohm, 0.1 mA
 Xq4a  sink sbase vss vss  npn13G2 Nx=5
 Xq4b  sink sbase vss vss  npn13G2 Nx=5
 Xq4c  sink sbase vss vss  npn13G2 Nx=5
@@ -32,6 +29,9 @@ Xq4k  sink sbase vss vss  npn13G2 Nx=5
 Xq4l  sink sbase vss vss  npn13G2 Nx=5
 Xrb4  bline sbase vss  rppd w=0.5u l=3.05u      ; 1.69 kohm, 40/60 of Q1's ballast
 Xcb4  sbase vss  cap_cmim w=10u l=10u           ; keeps the follower swing off the base line
+
+* Q3 always carries the bleed, so Q4 stays below 1.5 V while it has no bias.
+Xrfb  fout vss vss  rppd w=0.5u l=27u           ; 14 kohm, 0.1 mA
 
 * wire loads, estimates
 Xwf   fout  vss  cparasitic c=10f
