@@ -39,8 +39,8 @@ The findings and their coverage are given in the following table.
      - sg13_lv_nmos helper (20/0.5 um) with a drain rppd, 0.29 V rppd
        between iref and the reference collector, every bench fed through
        the sg13_hv_pmos reference source.
-     - bias and tran benches: VDD - V(iref) at ss_cold 0.47 V, reference
-       Vce at most 1.32 V (ss_cold).
+     - own row iref_headroom (bias bench, five corners): at least 0.47 V
+       (ss_cold). Reference Vce at most 1.32 V (ss_cold).
    * - R3
      - The coil's fixed resistance raises the upper tank's peak by about
        2 dB, and the oxide corner moves both centres by up to 2%, so
@@ -93,16 +93,17 @@ The findings and their coverage are given in the following table.
      - high
      - Keep-alive of 2.2% and the bleeds of R5, so the off state no longer
        rests on the keep-alive.
-     - tran copy with the reference never on, and bias bench with the
-       reference off for 200 ns: Q1 and Q4 at most 1.40 V (ff_hot).
+     - own rows vce_q1_reference_off and vce_q4_reference_off (bias bench
+       at 2.1 V, five corners): at most 1.40 V (ff_hot). The tran copy with
+       the reference never on counts in vce.
    * - S2
      - With the reference off the helper's drain drop vanishes, and its
        Vds reaches about 1.5 V against 1.2 V.
      - high
      - rppd bleed from the base line to vss (8.2 kohm), so the helper
        always carries about 0.1 mA. Drain rppd 0.72 times the bleed.
-     - bias.helper_vds_max_v, reference-off interval included: at most
-       1.07 V (ff_hot).
+     - own row helper_vds (bias bench at 2.1 V, five corners, reference-off
+       interval included): at most 1.07 V (ff_hot).
    * - S3
      - One g3 for both settings lets the IIP3 rows pass when the upper
        band misses.
