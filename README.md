@@ -54,6 +54,9 @@ extracted layout yet.
 | Supply power, 20 mismatch samples | at most 26 mW | 24.5 mW | tt | tran bench, schematic |
 | Highest HBT Vce at 2.1 V from power-up | at most 1.5 V | 1.47 V | ff_cold | tran bench, schematic |
 | Mirror overshoot on a reference step | at most 20% | 11.7% | ff_cold | bias bench, schematic |
+| Q1 and Q4 Vce with the reference off, 2.1 V (own row) | at most 1.5 V | 1.40 V | ff_hot | bias bench, schematic |
+| Helper Vds, reference off included, 2.1 V (own row) | at most 1.2 V | 1.07 V | ff_hot | bias bench, schematic |
+| VDD - V(iref) (own row) | at least 0.3 V | 0.47 V | ss_cold | bias bench, schematic |
 | IIP3, both settings | at least -12 dBm | not built | | model |
 | Model against transistors, peak gain | within 1 dB | not built | | model |
 
