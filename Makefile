@@ -9,16 +9,16 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp noise varactor bias tran compression
+BENCHES := sp noise varactor bias tran model
 RESULTS := build/results
 
-.PHONY: all setup test tables records clean gds rules extract layout-plot
+.PHONY: all setup test tables records clean gds rules extract layout-plot model
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at the typical corner, table and plots
 # ----------------------------------------------------------------------------
 
-all: $(VENV)/.done
+all: $(VENV)/.done model extract
 	mkdir -p $(RESULTS)
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > $(RESULTS)/$$bench.txt || exit 1; \
@@ -37,7 +37,7 @@ $(VENV)/.done: requirements.txt
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: $(VENV)/.done extract rules
+test: $(VENV)/.done model extract rules
 	$(PYTHON) -m pytest -q tests
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -45,6 +45,18 @@ test: $(VENV)/.done extract rules
 # datasheet tables from the last sign-off run
 tables: $(VENV)/.done
 	$(PYTHON) -m measure.corner_tables build/signoff/lna doc/corner_tables.rst
+
+# ----------------------------------------------------------------------------
+# Behavioural model, compiled by OpenVAF
+# ----------------------------------------------------------------------------
+
+OSDI := build/model/lna.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Drawn core
