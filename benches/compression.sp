@@ -26,26 +26,30 @@
 .param tmax    = 2p
 
 .param p0      = -40
-.param p1      = -31
-.param p2      = -28
-.param p3      = -25
-.param p4      = -22
-.param p5      = -19
-.param p6      = -16
-.param p7      = -13
-.param p8      = -10
+.param p1      = -37
+.param p2      = -34
+.param p3      = -31
+.param p4      = -28
+.param p5      = -25
+.param p6      = -22
+.param p7      = -19
+.param p8      = -16
+.param p9      = -13
+.param p10     = -10
 
 * end of each step
 .param e0      = 3.5n
 .param e1      = {e0 + 3.5n}
 .param e2      = {e1 + 3.5n}
 .param e3      = {e2 + 3.5n}
-.param e4      = {e3 + 8n}
-.param e5      = {e4 + 8n}
+.param e4      = {e3 + 3.5n}
+.param e5      = {e4 + 3.5n}
 .param e6      = {e5 + 8n}
-.param e7      = {e6 + 5n}
-.param e8      = {e7 + 5n}
-.param tstop   = {e8}
+.param e7      = {e6 + 8n}
+.param e8      = {e7 + 8n}
+.param e9      = {e8 + 5n}
+.param e10     = {e9 + 5n}
+.param tstop   = {e10}
 
 * source EMF amplitude for an available power in dBm from 50 ohm
 .func amp(p) {sqrt(8*50*1e-3*10**(p/10))}
@@ -53,24 +57,28 @@
 .csparam flow    = {flow}
 .csparam fhigh   = {fhigh}
 .csparam twindow = {twindow}
-.csparam p0      = {p0}
-.csparam p1      = {p1}
-.csparam p2      = {p2}
-.csparam p3      = {p3}
-.csparam p4      = {p4}
-.csparam p5      = {p5}
-.csparam p6      = {p6}
-.csparam p7      = {p7}
-.csparam p8      = {p8}
-.csparam e0      = {e0}
-.csparam e1      = {e1}
-.csparam e2      = {e2}
-.csparam e3      = {e3}
-.csparam e4      = {e4}
-.csparam e5      = {e5}
-.csparam e6      = {e6}
-.csparam e7      = {e7}
-.csparam e8      = {e8}
+.csparam p0     = {p0}
+.csparam p1     = {p1}
+.csparam p2     = {p2}
+.csparam p3     = {p3}
+.csparam p4     = {p4}
+.csparam p5     = {p5}
+.csparam p6     = {p6}
+.csparam p7     = {p7}
+.csparam p8     = {p8}
+.csparam p9     = {p9}
+.csparam p10    = {p10}
+.csparam e0     = {e0}
+.csparam e1     = {e1}
+.csparam e2     = {e2}
+.csparam e3     = {e3}
+.csparam e4     = {e4}
+.csparam e5     = {e5}
+.csparam e6     = {e6}
+.csparam e7     = {e7}
+.csparam e8     = {e8}
+.csparam e9     = {e9}
+.csparam e10    = {e10}
 
 * ----------------------------------------------------------------------------
 * Tone envelope, shared by both settings
@@ -84,7 +92,9 @@ Venv  envelope 0  pwl(0 0
 +     {e4+tedge}  {amp(p5)}  {e5}  {amp(p5)}
 +     {e5+tedge}  {amp(p6)}  {e6}  {amp(p6)}
 +     {e6+tedge}  {amp(p7)}  {e7}  {amp(p7)}
-+     {e7+tedge}  {amp(p8)}  {e8}  {amp(p8)})
++     {e7+tedge}  {amp(p8)}  {e8}  {amp(p8)}
++     {e8+tedge}  {amp(p9)}  {e9}  {amp(p9)}
++     {e9+tedge}  {amp(p10)}  {e10}  {amp(p10)})
 
 * ----------------------------------------------------------------------------
 * Supply, one bond wire a copy
@@ -143,7 +153,7 @@ let low_amp   = 0
 let high_amp  = 0
 let gain_low  = 0
 let gain_high = 0
-foreach step 0 1 2 3 4 5 6 7 8
+foreach step 0 1 2 3 4 5 6 7 8 9 10
   unlet low_amp high_amp gain_low gain_high
   let level      = p{$step}
   let step_end   = e{$step}

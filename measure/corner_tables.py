@@ -9,44 +9,76 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\s|$)", re.I)
 
-# bench, run-folder suffix, figure, label, unit
+# bench, run-folder suffix, figure, label, unit, source, scale
+EXTRACTED, MODEL, SCHEMATIC = "extracted", "model", "schematic"
 ROWS = [
-    ("sp", "", "peak_low_ghz", "Peak frequency, lower setting", "GHz"),
-    ("sp", "", "peak_s21_low_db", "Peak S21, lower setting", "dB"),
-    ("sp", "", "s21_low_db", "S21, 5.15 to 5.35 GHz, lower setting, least", "dB"),
-    ("sp", "", "peak_high_ghz", "Peak frequency, upper setting", "GHz"),
-    ("sp", "", "peak_s21_high_db", "Peak S21, upper setting", "dB"),
-    ("sp", "", "s21_high_db", "S21, 5.47 to 5.825 GHz, upper setting, least", "dB"),
-    ("sp", "", "select_low_db", "S21 at 5.25 GHz, lower over upper setting", "dB"),
-    ("sp", "", "select_high_db", "S21 at 5.75 GHz, upper over lower setting", "dB"),
-    ("sp", "", "s11_db", "S11, 5.15 to 5.825 GHz, both settings, greatest", "dB"),
-    ("sp", "", "s12_low_db", "S12, lower band, greatest", "dB"),
-    ("sp", "", "s12_high_db", "S12, upper band, greatest", "dB"),
-    ("sp", "", "s22_low_db", "S22, lower band, greatest", "dB"),
-    ("sp", "", "s22_high_db", "S22, upper band, greatest", "dB"),
-    ("sp", "", "mu_min", "Edwards-Sinsky mu, 0.1 to 20 GHz, least", ""),
-    ("noise", "", "nf_low_db", "Noise figure, lower setting, greatest", "dB"),
-    ("noise", "", "nf_high_db", "Noise figure, upper setting, greatest", "dB"),
-    ("tran", "", "gain_low_db", "Tone gain at 5.25 GHz, lower setting", "dB"),
-    ("tran", "", "gain_high_db", "Tone gain at 5.75 GHz, upper setting", "dB"),
-    ("tran", "", "power_mw", "Supply power", "mW"),
-    ("tran", "", "iref_headroom_v", "VDD - V(iref)", "V"),
-    ("tran", "_vdd_2.1", "vce_max_v", "Highest HBT Vce at 2.1 V", "V"),
-    ("tran", "_vdd_2.1", "helper_vds_max_v", "Helper Vds at 2.1 V, power-up included", "V"),
-    ("tran", "_vdd_2.1", "helper_vgd_max_v", "Helper Vgd at 2.1 V, power-up included", "V"),
-    ("compression", "", "p1db_low_dbm", "Input P1dB at 5.3 GHz, lower setting", "dBm"),
-    ("compression", "", "p1db_high_dbm", "Input P1dB at 5.7 GHz, upper setting", "dBm"),
-    ("compression", "", "op1db_low_dbm", "Output P1dB at 5.3 GHz, lower setting", "dBm"),
-    ("compression", "", "op1db_high_dbm", "Output P1dB at 5.7 GHz, upper setting", "dBm"),
-    ("bias", "", "q1_ma", "Q1 emitter current", "mA"),
-    ("bias", "", "q4_ma", "Q4 current", "mA"),
-    ("bias", "", "overshoot_pct", "Mirror overshoot, worse of Q1 and Q4", "%"),
-    ("bias", "", "q1_vce_off_v", "Q1 Vce, reference off", "V"),
-    ("bias", "", "q4_vce_off_v", "Q4 Vce, reference off", "V"),
-    ("varactor", "", "c_low_ff", "Varactor capacitance, gate at 0 V", "fF"),
-    ("varactor", "", "c_high_ff", "Varactor capacitance, gate at VDD", "fF"),
-    ("varactor", "", "q_low", "Varactor Q, gate at 0 V", ""),
-    ("varactor", "", "q_high", "Varactor Q, gate at VDD", ""),
+    ("sp", "", "peak_low_ghz", "Peak frequency, lower setting", "GHz", EXTRACTED),
+    ("sp", "", "peak_s21_low_db", "Peak S21, lower setting", "dB", EXTRACTED),
+    ("sp", "", "s21_low_db", "S21, 5.15 to 5.35 GHz, lower setting, least", "dB", EXTRACTED),
+    ("sp", "", "peak_high_ghz", "Peak frequency, upper setting", "GHz", EXTRACTED),
+    ("sp", "", "peak_s21_high_db", "Peak S21, upper setting", "dB", EXTRACTED),
+    ("sp", "", "s21_high_db", "S21, 5.47 to 5.825 GHz, upper setting, least", "dB", EXTRACTED),
+    ("sp", "", "select_low_db", "S21 at 5.25 GHz, lower over upper setting", "dB", EXTRACTED),
+    ("sp", "", "select_high_db", "S21 at 5.75 GHz, upper over lower setting", "dB", EXTRACTED),
+    ("sp", "", "s11_low_db", "S11, 5.15 to 5.825 GHz, lower setting, greatest", "dB", EXTRACTED),
+    ("sp", "", "s11_high_db", "S11, 5.15 to 5.825 GHz, upper setting, greatest", "dB", EXTRACTED),
+    ("sp", "", "s12_low_db", "S12, lower band, greatest", "dB", EXTRACTED),
+    ("sp", "", "s12_high_db", "S12, upper band, greatest", "dB", EXTRACTED),
+    ("sp", "", "s22_low_db", "S22, lower band, greatest", "dB", EXTRACTED),
+    ("sp", "", "s22_high_db", "S22, upper band, greatest", "dB", EXTRACTED),
+    ("sp", "", "mu_min", "Edwards-Sinsky mu, 0.1 to 20 GHz, least", "", EXTRACTED),
+    ("noise", "", "nf_low_db", "Noise figure, lower setting, greatest", "dB", EXTRACTED),
+    ("noise", "", "nf_high_db", "Noise figure, upper setting, greatest", "dB", EXTRACTED),
+    ("tran", "", "gain_low_db", "Tone gain at 5.25 GHz, lower setting", "dB", EXTRACTED),
+    ("tran", "", "gain_high_db", "Tone gain at 5.75 GHz, upper setting", "dB", EXTRACTED),
+    ("model", "", "p1db_low_dbm", "Input P1dB at 5.3 GHz, lower setting", "dBm", EXTRACTED),
+    ("model", "", "p1db_high_dbm", "Input P1dB at 5.7 GHz, upper setting", "dBm", EXTRACTED),
+    ("model", "", "op1db_low_dbm", "Output P1dB at 5.3 GHz, lower setting", "dBm", EXTRACTED),
+    ("model", "", "op1db_high_dbm", "Output P1dB at 5.7 GHz, upper setting", "dBm", EXTRACTED),
+    ("model", "", "iip3_low_dbm", "IIP3, tones 1 MHz apart near 5.3 GHz, lower setting", "dBm", MODEL),
+    ("model", "", "iip3_high_dbm", "IIP3, tones 1 MHz apart near 5.7 GHz, upper setting", "dBm", MODEL),
+    ("model", "", "gain_error_low_db", "Peak gain, model less transistors, lower band", "dB", MODEL),
+    ("model", "", "gain_error_high_db", "Peak gain, model less transistors, upper band", "dB", MODEL),
+    ("tran", "", "power_mw", "Supply power", "mW", EXTRACTED),
+    ("tran", "", "current_end", "Supply current", "mA", EXTRACTED, 1e3),
+    ("bias", "", "q1_ma", "Q1 emitter current", "mA", EXTRACTED),
+    ("bias", "", "q4_ma", "Q4 current", "mA", EXTRACTED),
+    ("tran", "", "iref_headroom_v", "VDD - V(iref)", "V", EXTRACTED),
+    ("tran", "_vdd_2.1", "vce_max_v", "Highest HBT Vce at 2.1 V", "V", EXTRACTED),
+    ("tran", "_vdd_2.1", "helper_vds_max_v", "Helper Vds at 2.1 V, power-up included", "V", EXTRACTED),
+    ("tran", "_vdd_2.1", "helper_vgd_max_v", "Helper Vgd at 2.1 V, power-up included", "V", EXTRACTED),
+    ("bias", "", "overshoot_pct", "Mirror overshoot, worse of Q1 and Q4", "%", EXTRACTED),
+    ("bias", "", "q1_vce_off_v", "Q1 Vce, reference off", "V", EXTRACTED),
+    ("bias", "", "q4_vce_off_v", "Q4 Vce, reference off", "V", EXTRACTED),
+    ("varactor", "", "c_low_ff", "Varactor capacitance, gate at 0 V", "fF", SCHEMATIC),
+    ("varactor", "", "c_high_ff", "Varactor capacitance, gate at VDD", "fF", SCHEMATIC),
+    ("varactor", "", "cap_ratio", "Varactor capacitance ratio", "", SCHEMATIC),
+    ("varactor", "", "q_low", "Varactor Q, gate at 0 V", "", SCHEMATIC),
+    ("varactor", "", "q_high", "Varactor Q, gate at VDD", "", SCHEMATIC),
+]
+
+# fitted model parameters, a table of their own
+MODEL_ROWS = [
+    ("model", "", name, label, unit, MODEL) for name, label, unit in [
+        ("gin_ms", "Input conductance", "mS"),
+        ("cin_ff", "Input capacitance", "fF"),
+        ("rout_ohm", "Output resistance", "ohm"),
+        ("l_nh", "Tank inductance", "nH"),
+        ("g1_low_ms", "g1, lower setting", "mS"),
+        ("g1_high_ms", "g1, upper setting", "mS"),
+        ("g3_low_ma_per_v3", "g3, lower setting", "mA/V3"),
+        ("g3_high_ma_per_v3", "g3, upper setting", "mA/V3"),
+        ("r_low_ohm", "Tank R, lower setting", "ohm"),
+        ("r_high_ohm", "Tank R, upper setting", "ohm"),
+        ("c_low_pf", "Tank C, lower setting", "pF"),
+        ("c_high_pf", "Tank C, upper setting", "pF"),
+        ("f0_low_ghz", "Tank resonance, lower setting", "GHz"),
+        ("f0_high_ghz", "Tank resonance, upper setting", "GHz"),
+        ("q_low", "Tank Q, lower setting", ""),
+        ("q_high", "Tank Q, upper setting", ""),
+        ("iip3_low_cubic_dbm", "IIP3 from g1 and g3, lower setting", "dBm"),
+        ("iip3_high_cubic_dbm", "IIP3 from g1 and g3, upper setting", "dBm"),
+    ]
 ]
 
 
@@ -56,7 +88,7 @@ class TableError(Exception):
 
 def read_run(folder):
     figures = {}
-    logs = [path for path in (folder / "run.log", folder / "post.log") if path.is_file()]
+    logs = [path for path in (folder / "run.log", folder / "post.log", folder / "command.log") if path.is_file()]
     if not logs:
         raise TableError(f"{folder}: no run.log")
     for log in logs:
@@ -79,11 +111,15 @@ def value(spec, bench, suffix, corner, name, cache):
     return cache[key][name]
 
 
-def table(spec):
+def table(spec, rows=ROWS):
     cache = {}
-    header = ["Figure", "Unit"] + CORNERS
-    rows = [[label, unit] + [f"{value(spec, bench, suffix, corner, name, cache):.4g}" for corner in CORNERS]
-            for bench, suffix, name, label, unit in ROWS]
+    header = ["Figure", "Unit", "Source"] + CORNERS
+    lines = []
+    for bench, suffix, name, label, unit, source, *scale in rows:
+        factor = scale[0] if scale else 1.0
+        lines.append([label, unit, source] + [f"{factor * value(spec, bench, suffix, corner, name, cache):.4g}"
+                                              for corner in CORNERS])
+    rows = lines
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
@@ -98,12 +134,15 @@ def main(argv):
     spec = Path(argv[0]) / "spec"
     try:
         text = table(spec)
+        parameters = table(spec, MODEL_ROWS)
     except (TableError, OSError) as error:
         print(f"corner_tables.py: {error}", file=sys.stderr)
         return 1
-    Path(argv[1]).write_text(
-        ".. Generated by measure/corner_tables.py from the runs of signoff run signoff/lna.toml\n"
-        ".. on the extracted core. Edit the generator, not this file.\n\n" + text + "\n")
+    output = Path(argv[1])
+    notice = (".. Generated by measure/corner_tables.py from the runs of signoff run signoff/lna.toml\n"
+              ".. on the extracted core. Edit the generator, not this file.\n\n")
+    output.write_text(notice + text + "\n")
+    output.with_name(output.stem + "_model" + output.suffix).write_text(notice + parameters + "\n")
     return 0
 
 

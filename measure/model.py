@@ -1,23 +1,7 @@
 # ============================================================================
 # model.py  behavioural model bench: fit to the transistors, then measure
 # ============================================================================
-"""Fits model/lna.va to the transistors at one corner and measures it.
-
-The command bench of the sign-off. In the run folder it
-
-1. runs the sp deck and the compression deck on the transistors, with the
-   corner's header and cells from signoff,
-2. fits the model: the input's conductance and capacitance from Y11 and the
-   output resistance from Z22 between the bands; g1 and the tank's R and C
-   of each setting from S21 around its band; g3 of each setting from the
-   gain compression at the deck's tone, where it is still cubic,
-3. runs the compiled model in an AC sweep and in a two-tone transient with
-   tones 1 MHz apart, read over exactly 1 us,
-
-and prints the model's IIP3 and its peak-gain error in each band, the fitted
-parameters and the transistors' 1-dB compression. It exits non-zero when a
-simulation or a fit fails.
-"""
+"""Command bench of the behavioural model: fit to the transistors, then measure."""
 
 import argparse
 import math

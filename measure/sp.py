@@ -105,6 +105,7 @@ def figures(low, high):
         result[f"peak_{name}_ghz"] = net.f[peak] / 1e9
         result[f"peak_s21_{name}_db"] = float(db(net.s[peak, 1, 0]))
         band = LOW_BAND if name == "low" else HIGH_BAND
+        result[f"s11_{name}_db"] = band_max_db(net, net.s[:, 0, 0], BOTH_BANDS)
         result[f"s12_{name}_db"] = band_max_db(net, net.s[:, 0, 1], band)
         result[f"s22_{name}_db"] = band_max_db(net, net.s[:, 1, 1], band)
     return result

@@ -192,3 +192,37 @@ def test_bench_needs_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Compiled model against its equations
+# ----------------------------------------------------------------------------
+
+def test_compiled_model_follows_its_equations(tmp_path):
+    root = model.Path(__file__).resolve().parents[1]
+    osdi = root / "build/model/lna.osdi"
+    assert osdi.is_file(), "make model builds the compiled model"
+    model.shutil.copy(osdi, tmp_path / "lna.osdi")
+    values = {"gin": 18e-3, "cin": 0.23e-12, "rout": 25.0, "l": model.TANK_L,
+              "g1_low": 60e-3, "g1_high": 70e-3, "g3_low": -4.0, "g3_high": -2.0,
+              "r_low": 180.0, "r_high": 200.0, "c_low": 1.3e-12, "c_high": 1.0e-12}
+    card = " ".join(f"{name}={value:.8g}" for name, value in values.items())
+    (tmp_path / "model_params.spice").write_text(
+        f".param vdd = 2.0\n.param tone_amp = {model.emf_amplitude(model.TWO_TONE_DBM):.8g}\n"
+        f".model lnam lna_model {card}\n")
+
+    model.simulate((root / "benches/model_ac.sp").read_text(), "model_ac.sp", tmp_path)
+    frequency, s21 = model.read_model_ac(tmp_path / "model_ac.txt")
+    for setting in model.SETTINGS:
+        expected = model.model_s21(frequency, values["gin"], values["cin"], values["rout"],
+                                   values[f"g1_{setting}"], values[f"r_{setting}"], values[f"c_{setting}"])
+        assert np.max(np.abs(20 * np.log10(np.abs(s21[setting] / expected)))) < 1e-3
+
+    model.simulate((root / "benches/model_twotone.sp").read_text(), "model_twotone.sp", tmp_path)
+    waves = model.read_columns(tmp_path / "model_twotone.txt", 3)
+    for index, setting in enumerate(model.SETTINGS):
+        transfer = abs(model.input_transfer(values["gin"], values["cin"], model.TWO_TONES[setting][0]))
+        expected = model.cubic_iip3_dbm(0.75 * values[f"g3_{setting}"] / values[f"g1_{setting}"], transfer)
+        measured = model.two_tone_iip3_dbm(waves[:, 0], waves[:, 1 + index], model.TWO_TONES[setting],
+                                           model.TWO_TONE_DBM)
+        assert measured == pytest.approx(expected, abs=0.1)

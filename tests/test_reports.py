@@ -8,7 +8,7 @@ from measure import corner_tables, results
 
 
 def write_runs(spec, text):
-    for bench in ("sp", "noise", "tran", "bias", "varactor", "compression"):
+    for bench in ("sp", "noise", "tran", "bias", "varactor", "model"):
         for corner in corner_tables.CORNERS:
             folder = spec / bench / corner
             folder.mkdir(parents=True)
@@ -16,11 +16,17 @@ def write_runs(spec, text):
 
 
 def test_table_reads_each_corner(tmp_path):
-    names = {name for _, _, name, _, _ in corner_tables.ROWS}
-    write_runs(tmp_path, "".join(f"{name} = 1.5\n" for name in names) + "power_mw =  2.25e+01 at= 1e-9\n")
+    names = {row[2] for row in corner_tables.ROWS + corner_tables.MODEL_ROWS}
+    write_runs(tmp_path, "".join(f"{name} = 1.5\n" for name in names)
+               + "power_mw =  2.25e+01 at= 1e-9\ncurrent_end = 1.125e-02\n")
     text = corner_tables.table(tmp_path)
     supply = next(line for line in text.splitlines() if line.startswith("Supply power"))
-    assert supply.split()[-5:] == ["22.5"] * 5
+    assert supply.split()[-6:] == ["extracted"] + ["22.5"] * 5
+    current = next(line for line in text.splitlines() if line.startswith("Supply current"))
+    assert current.split()[-5:] == ["11.25"] * 5
+    iip3 = next(line for line in text.splitlines() if line.startswith("IIP3, tones 1 MHz apart near 5.3"))
+    assert iip3.split()[-6:] == ["model"] + ["1.5"] * 5
+    assert "g3, upper setting" in corner_tables.table(tmp_path, corner_tables.MODEL_ROWS)
 
 
 def test_table_missing_run_fails(tmp_path):

@@ -23,6 +23,8 @@ def test_known_two_port():
     assert result["s21_low_db"] == pytest.approx(20 * np.log10(8), abs=1e-6)
     assert result["s21_high_db"] == pytest.approx(20.0, abs=1e-6)
     assert result["s11_db"] == pytest.approx(20 * np.log10(0.4), abs=1e-6)
+    assert result["s11_low_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-6)
+    assert result["s11_high_db"] == pytest.approx(20 * np.log10(0.4), abs=1e-6)
     assert result["select_low_db"] == pytest.approx(20 * np.log10(12 / 4), abs=1e-6)
     assert result["select_high_db"] == pytest.approx(20 * np.log10(16 / 2), abs=1e-6)
     assert result["peak_low_ghz"] == pytest.approx(5.25)
