@@ -102,6 +102,14 @@ records: $(VENV)/.done
 	sed -i 's/rfmode=1/rfmode=0/' build/records/rfmode0/circuits/lna_varactor.sp
 	cd build/records/rfmode0 && signoff sim signoff/lna.toml varactor --corner tt --samples 0 | tee ../../results/varactor_rfmode0.txt
 
+# transistors' two-tone IIP3 at tt, against the model's, outside CI
+.PHONY: twotone-record
+twotone-record: $(VENV)/.done model extract
+	mkdir -p $(RESULTS)
+	signoff sim records/twotone.toml twotone --corner tt --samples 0 --out build/signoff/twotone_tt > $(RESULTS)/twotone_tt.txt
+	signoff sim signoff/lna.toml model --corner tt --samples 0 --out build/signoff/model_tt > $(RESULTS)/model_tt.txt
+	cat $(RESULTS)/twotone_tt.txt $(RESULTS)/model_tt.txt
+
 # short benches at the crossings of the corner ranges, outside CI
 .PHONY: crossings
 crossings: $(VENV)/.done

@@ -62,9 +62,13 @@ Corners                          tt 2.0 V 27 C, ss_cold 1.9 V -20 C,
 =============================
 
 The following table gives each figure at each corner from
-``signoff run signoff/lna.toml`` on the extracted core (``make tables`` after
-the run). The band figures are the worst over the band, and the highest Vce
-and the helper's voltages are taken at 2.1 V at every corner.
+``signoff run signoff/lna.toml`` (``make tables`` after the run). The Source
+column says whether a figure comes from the extracted core, from the
+varactor block's schematic or from the behavioural model. The band figures
+are the worst over the band, and the highest Vce and the helper's voltages
+are taken at 2.1 V at every corner. Q1's and Q4's currents come from the
+bias bench at the end of its reference step, and the supply current from the
+tran bench with its tones on.
 
 .. include:: corner_tables.rst
 
@@ -72,8 +76,27 @@ With 20 fixed-seed mismatch samples at tt, S21 in the lower band is at least
 16.5 dB, in the upper band at least 14.6 dB, and the supply power is 20.9 to
 25.3 mW against the specification's 26 mW. The kit gives every npn13G2
 instance its own 10% area spread, so the single-emitter reference sets most
-of that spread. IIP3 comes from the behavioural model, which is not built
-yet.
+of that spread.
+
+The corners of the specification move MOS and passive capacitance together.
+The short benches were also run at six crossings of the corner ranges (ff
+MOS with wcs passives and HBT, ss MOS with bcs, at both ends of supply and
+temperature) with ``records/crossings.toml``. The worst figures over the six
+crossings are given in the following table, and the design review lists
+each crossing.
+
+=====================================  ===============  ===========================
+Figure                                 Worst            Crossing
+=====================================  ===============  ===========================
+S21 at 5.25 GHz, lower over upper      3.34 dB          ff MOS, wcs, 2.1 V, -20 C
+S21 at 5.75 GHz, upper over lower      3.42 dB          ss MOS, bcs, 1.9 V, 85 C
+S21 in band, lower setting             14.3 dB          ff MOS, wcs, 2.1 V, 85 C
+S21 in band, upper setting             14.0 dB          ss MOS, bcs, 1.9 V, 85 C
+S11 in band                            -9.6 dB          ss MOS, bcs, 1.9 V, -20 C
+mu                                     1.17             ff MOS, wcs, 2.1 V
+Noise figure                           3.76 dB          ff MOS, wcs, 2.1 V, 85 C
+Mirror overshoot                       19.9%            ss MOS, bcs, 1.9 V, -20 C
+=====================================  ===============  ===========================
 
 5. Circuit
 ==========
@@ -173,14 +196,65 @@ tran         supply ramp in 5 ns, reference off for 200 ns, tones at -30 dBm
              Vds and Vgd over the whole run
 bias         reference off for 200 ns, then a 1 ns step: currents, overshoot,
              Vce with the reference off, iref headroom
-compression  one tone at 5.3 GHz (lower) and 5.7 GHz (upper), stepped from
-             -40 to -10 dBm, measured by measure/compression.py: input and
-             output P1dB, gain at each level
+model        command bench measure/model.py: the sp deck and the
+             compression deck (one tone at 5.3 GHz lower and 5.7 GHz upper,
+             stepped from -40 to -10 dBm) on the transistors, the model's
+             fit, and the compiled model's AC and two-tone runs
+             (benches/model_ac.sp, benches/model_twotone.sp): IIP3, peak-gain
+             error, fitted parameters, input and output P1dB
 varactor     admittance of the switched capacitor block at 5.5 GHz, with the
              well junction (schematic)
 ===========  ================================================================
 
-7. Layout
+Two benches run outside CI. ``make crossings`` runs the short benches at
+the crossings above, and ``make twotone-record`` runs benches/twotone.sp, a
+two-tone transient of the transistors at tt (records/twotone.toml).
+
+7. Behavioural model
+====================
+
+model/lna.va is a Verilog-A module compiled by OpenVAF (``make model``). Its
+input is a conductance gin in parallel with a capacitance cin. The input
+voltage v drives a current g1 v + g3 v^3 into a parallel tank of L, R and C,
+and the tank's voltage drives rfout through rout. The band pin selects g1,
+g3, R and C of the lower or the upper setting, blended by a tanh over 20 mV
+around VDD/2. The coil is a branch with a voltage contribution, so the model
+uses neither idt() nor any event function.
+
+The model bench fits the model at each corner to the transistors of that
+corner. gin and cin come from Y11 and rout from the real part of Z22 at
+5.5 GHz, averaged over both settings. In each setting, S21 from 100 MHz
+below to 100 MHz above the band, with the model's input and output taken
+out, is fitted in dB to g1 times a parallel RLC. S21 fixes only the tank's
+resonance, bandwidth and peak, so L is held at the tank coil's 0.72 nH and
+the fit gives g1, R and C. g3 comes from the single-tone compression at
+5.3 GHz (lower setting) or 5.7 GHz (upper setting). Each level whose gain
+has fallen by at most 0.5 dB gives one point of the cubic's gain ratio
+1 + (3 g3 / 4 g1) A^2, where A is the amplitude at the model's input, and
+g3 is the least-squares slope through them. The harder compression of the
+transistors above that, where the follower's sink and Q3 clip, is not in the
+model, so the model's 1-dB point lies above the transistors' (see
+doc/plots/compression_tt.png).
+
+The compiled model is then run in ngspice. Its peak S21 in each band is
+compared with the transistors' (model_low and model_high), and a two-tone
+transient with tones 1 MHz apart at -30 dBm each (5.300 and 5.301 GHz lower,
+5.700 and 5.701 GHz upper) is read over exactly 1 us. IIP3 is the tone level
+plus half the gap between a tone and the third-order product beside it, the
+worse of the two sides. The fitted parameters at each corner are given in
+the following table.
+
+.. include:: corner_tables_model.rst
+
+The transistors' own two-tone run at tt (``make twotone-record``, tones
+10 MHz apart at -30 dBm, one 200 ns window after 30 ns of settling) gives an
+IIP3 of -7.07 dBm in the lower setting and -7.18 dBm in the upper setting.
+The model bench at tt gave -7.45 and -6.79 dBm in the same session, so the
+model's IIP3 lies within 0.4 dB of the transistors'. The two sides of the
+transistors' products differ by up to 0.2 dB, which a memoryless cubic
+cannot show.
+
+8. Layout
 =========
 
 The core is drawn by layout/lna_core.py, one KLayout script that places the
@@ -219,10 +293,23 @@ simulated with pre_layout=1 on every MOS device (layout/extracted.py),
 because signoff's pre_layout=0 leaves out gate capacitance that Magic does
 not extract. doc/plots/layout.png shows the core.
 
-8. Status
+9. Status
 =========
 
-The behavioural model (IIP3 and its agreement with the transistors) and the
-planted fault that moves one of its figures are not built yet.
-signoff/pending lists them, together with three limitations of signoff and
-what stands in for each.
+Every row of the specification is built and judged. signoff/pending holds
+only three limitations of signoff, each with what stands in for it. The
+planted faults are given in the following table, and each must be caught by
+its row or check in ``signoff run``.
+
+=========================  ==========================================  ===========
+Fault                      Slip                                        Caught by
+=========================  ==========================================  ===========
+tank_coil_prefix.patch     tank coil in uH where nH was meant          s21_low
+sink_emitters.patch        Q4's devices with one emitter each, in the  iip3_low
+                           netlist and the drawing alike
+varactor_gate_via.patch    the varactor gate straps' vias left out of  LVS
+                           the drawing
+=========================  ==========================================  ===========
+
+The design has no logic, because the band pin is static, so no logic bench
+or digital flow applies.

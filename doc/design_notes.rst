@@ -291,3 +291,33 @@ outside any well and more than 20 um from a substrate tie in a row of 23
 transistors. A ptap1 tie now sits after every pair of transistors, and
 beside Q2 and Q3.
 
+
+31. Tank fit of the model
+=========================
+
+The first fit of the model's tank was linear, in 1/|H|^2 = a + b w^2 +
+c / w^2. On the transistors' S21 it returned a - 2 sqrt(bc) below zero, a
+tank with a negative loss. The cascode's response is sharper than one
+parallel RLC, because the input's series resonance shapes it as well. The
+tank is now fitted in dB over each band and 100 MHz beyond it, and the model's
+S21 then lies within 0.02 dB of the transistors' in both bands at tt
+(extracted core).
+
+32. Compression sweep too coarse for an early-compressing circuit
+=================================================================
+
+With Q4 drawn at one emitter a device (the planted fault of the model), the
+gain had fallen 0.24 dB at -31 dBm and 0.57 dB at -28 dBm, so only one
+level lay in the cubic region and the model bench stopped without a figure.
+The compression deck now has steps at -37 and -34 dBm as well, which the
+good circuit passes with less than 0.03 dB of compression. The fault then
+reads an IIP3 of -16.6 dBm at tt.
+
+33. Faults that the IIP3 rows did not catch
+===========================================
+
+Two slips were tried as the model's planted fault before the sink's emitter
+count. Le at 0.035 nH in place of 0.35 nH raised the gain by 5 dB but left
+the IIP3 at -10.8 dBm at tt. Cb4 drawn 5 by 5 um left it at -11.3 dBm, since
+the follower's clipping through Q4's base moves the 1-dB point (-21.9 dBm)
+more than the cubic region. Both stay above the specification's -12 dBm.

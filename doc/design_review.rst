@@ -115,7 +115,10 @@ The findings and their coverage are given in the following table.
      - medium
      - The model will fit g1 and g3 separately at 5.3 GHz (lower setting)
        and 5.7 GHz (upper setting) and switch them with C.
-     - pending: the model is not built yet.
+     - model bench at five corners (signoff sim on the extracted core):
+       g3 fitted per setting, -4.43 and -3.94 A/V3 at tt in the lower and
+       upper setting. IIP3 at least -8.96 dBm (ff_cold). The two-tone record
+       at tt (make twotone-record) agrees within 0.4 dB.
    * - C9
      - lna_core had no capacitor from vdd to vss, so the tank's AC ground
        was the ideal bench supply. With 0.3 nH and 0.2 ohm in the supply
@@ -191,7 +194,8 @@ The findings and their coverage are given in the following table.
 
 The one-off runs are made by ``make records`` at tt. The figures below were
 recorded on the first cut's schematic and have not been repeated on the
-drawn core. They are given in the following table.
+drawn core, except the two-tone run, which ``make twotone-record`` makes on
+the extracted core. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +215,12 @@ drawn core. They are given in the following table.
    * - noise, noisy load at 27 C (dB)
      - 2.14
      - 2.01
+   * - two-tone IIP3, transistors, extracted core (dBm)
+     - -7.07
+     - -7.18
+   * - IIP3 of the model fitted at tt, same session (dBm)
+     - -7.45
+     - -6.79
 
 3. Crossings of the corner ranges
 =================================

@@ -58,41 +58,51 @@ own figures (doc/datasheet.rst) come from its schematic.
 | S21 with 20 mismatch samples, lower / upper band | at least 12 dB | 16.5 / 14.6 dB | tt | sp bench, extracted |
 | Highest HBT Vce at 2.1 V from power-up | at most 1.5 V | 1.43 V | ff_cold | tran bench, extracted |
 | Mirror overshoot on a reference step | at most 20% | 15.3% | ff_cold | bias bench, extracted |
-| Input P1dB, 5.3 and 5.7 GHz (own rows) | at least -21.6 dBm | -20.3 dBm | ff_cold | compression bench, extracted |
+| Input P1dB, 5.3 and 5.7 GHz (own rows) | at least -21.6 dBm | -20.3 dBm | ff_cold | model bench, extracted |
 | Q1 and Q4 Vce with the reference off, 2.1 V (own rows) | at most 1.5 V | 1.30 V | ss_hot | bias bench, extracted |
 | Helper Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 1.04 / 0.68 V | ss_cold | tran bench, extracted |
 | VDD - V(iref) (own row) | at least 0.3 V | 0.45 V | ss_cold | bias bench, extracted |
-| IIP3, both settings | at least -12 dBm | not built | | model |
-| Model against transistors, peak gain | within 1 dB | not built | | model |
+| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | -8.96 dBm | ff_cold | model bench, model fitted to the extracted core |
+| Model against transistors, peak gain in each band | within 1 dB | 0.015 dB | tt | model bench, model and extracted core |
+
+The behavioural model (model/lna.va, Verilog-A compiled by OpenVAF) is fitted
+at each corner to the transistors' AC response and single-tone compression,
+with g1, g3 and the tank fitted for each setting. A transistor two-tone run at
+tt (`make twotone-record`) gives an IIP3 within 0.4 dB of the model's.
 
 The drawn core (signoff/lna_core.toml) passes the kit's DRC and LVS, and its
 tone gain from power-up is at least 15.4 dB at its three corners (SIGNOFF PASS). The
 datasheet (doc/datasheet.rst) gives every figure at every corner, and
-doc/plots holds S21 and the noise figure at tt and the layout.
+doc/plots holds S21, S11, the noise figure and the compression curve at tt
+and the layout. The design has no logic, because the band pin is static, so
+no logic bench or digital flow applies.
 
 ## Use
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, KLayout,
-Python 3 with venv, and the `signoff` command, which is the project's
-sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-Today `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the model
-rows in signoff/pending are not built. The Python packages are pinned in
+OpenVAF, Python 3 with venv, and the `signoff` command, which is the
+project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off. Today `signoff run signoff/lna.toml` ends in SIGNOFF OPEN,
+because signoff/pending still lists three limitations of signoff itself. The Python packages are pinned in
 requirements.txt and installed into build/venv by both commands below.
 
 | Command | What it does |
 |---|---|
 | `make` | runs every bench at the typical corner and writes build/results/table.md and the plots in doc/plots |
-| `make test` | draws and extracts the core, runs the own rule checks and the tests (pytest), prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make test` | compiles the model, draws and extracts the core, runs the own rule checks and the tests (pytest), prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
-On 8 cores `make test` takes about 65 minutes, most of it in the transient
-and compression benches on the extracted core, with its 234 varactor fingers
-in the kit's RF model.
+On 8 cores `make test` takes over an hour, most of it in the transient and
+model benches on the extracted core, with its 234 varactor fingers in the
+kit's RF model, and in the model's planted fault, which redraws the core and
+reruns the model bench at every corner.
 
 Other targets: `make gds` draws the core into build/gds, `make rules` runs
 the own latch-up and spacing checks on it, `make extract` writes the
 extracted netlist that the rows simulate, `make layout-plot` redraws
 doc/plots/layout.png, `make crossings` runs the short benches at the
-crossings of the corner ranges (outside CI, about 45 minutes), `make records`
+crossings of the corner ranges (outside CI, about 45 minutes), `make
+twotone-record` runs the transistors' two-tone IIP3 at tt (outside CI, about
+40 minutes), `make model` compiles the model, `make records`
 repeats the one-off runs kept in the design review, and `make tables` writes
 the datasheet's corner tables from the last sign-off run.
 
@@ -101,20 +111,19 @@ the datasheet's corner tables from the last sign-off run.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: lna_cascode, lna_varactor, lna_follower, lna_bias, lna_core, lna |
-| benches/ | ngspice testbenches sp, noise, tran, bias, compression and varactor, and the bench parts (reference source, bond wire) |
+| model/ | the behavioural model in Verilog-A |
+| benches/ | ngspice testbenches sp, noise, tran, bias, compression, varactor, twotone and the model's decks, and the bench parts (reference source, bond wire) |
 | layout/ | the core's KLayout script, the own rule checks, the extracted netlist's MOS restore and the layout plot |
-| measure/ | scikit-rf measurement of the sp bench, compression, crossings, results and datasheet tables |
-| records/ | the crossings configuration, run by `make crossings` outside CI |
+| measure/ | scikit-rf measurement of the sp bench, compression, the model bench and its fit, two-tone, crossings, results and datasheet tables |
+| records/ | the crossings and two-tone configurations, run outside CI |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the behavioural model,
-its four rows (IIP3, model agreement) and the planted fault that moves one of
-its figures. It also holds three limitations of signoff, each with what
-stands in for it: the varactor's well junction sits one level above the
-drawn core, the core is simulated from its own extraction with the kit's MOS
-gate capacitance restored, and the nets that the benches probe are ports of
-their blocks.
+Every row of the specification is built. signoff/pending holds three
+limitations of signoff, each with what stands in for it: the varactor's well
+junction sits one level above the drawn core, the core is simulated from its
+own extraction with the kit's MOS gate capacitance restored, and the nets that
+the benches probe are ports of their blocks.
