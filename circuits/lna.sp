@@ -26,9 +26,9 @@ Xld    vdd   tank  lna_coil l=0.72n    ; tank, sets the peak impedance and so th
 * Placed here because signoff takes neither ddnwpsub nor Rparasitic in a
 * listed cell and the kit's LVS does not extract it. Area and perimeter are
 * those of the merged NWell that layout/lna_core.py prints; the kit's model
-* reads only ab and pb. The substrate resistance assumes 50 ohm cm under the well and
-* a ptap ring 1.5 um outside it, and takes the low end of a 2 to 5 kohm
-* estimate. Near 300 ohm, the junction's own reactance, the loss would be
+* reads only ab and pb. The substrate resistance assumes 50 ohm cm under the
+* well and a ptap ring 1.5 um outside it, and takes the low end of a 2 to
+* 5 kohm estimate. Near 300 ohm, the junction's own reactance, the loss would be
 * largest (q_low 15 in place of 22).
 Xdw    tank  wsub  ddnwpsub ab=1194.5e-12 pb=141.0e-6
 Xrsub  wsub  vss   Rparasitic r=2000

@@ -722,21 +722,19 @@ top_right = x
 # Bands 5 and 6: supply bypass, undamped and damped
 # ----------------------------------------------------------------------------
 
-supply_height = 0.0
-x = LEFT
-for name in band("supply"):
-    ops, x, height = top_part(name, x, "supply", "ch4")
-    deferred["supply"].extend(ops)
-    supply_height = max(supply_height, height)
-supply_right = x
+def bypass_band(name_of_band, channel):
+    """Place a bypass band from the left; its height and right edge."""
+    height_of_band, x = 0.0, LEFT
+    for name in band(name_of_band):
+        ops, x, height = top_part(name, x, name_of_band, channel)
+        deferred[name_of_band].extend(ops)
+        height_of_band = max(height_of_band, height)
+    return height_of_band, x
 
-damped_height = 0.0
-x = LEFT
-for name in band("damped"):
-    ops, x, height = top_part(name, x, "damped", "ch5")
-    deferred["damped"].extend(ops)
-    damped_height = max(damped_height, height)
-supply_right = max(supply_right, x)
+
+supply_height, supply_right = bypass_band("supply", "ch4")
+damped_height, damped_right = bypass_band("damped", "ch5")
+supply_right = max(supply_right, damped_right)
 
 # ----------------------------------------------------------------------------
 # Stack the bands and channels, then draw
