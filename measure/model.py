@@ -244,7 +244,7 @@ def two_tone_iip3_dbm(time, values, tones, tone_dbm, start=TWO_TONE_START, windo
 # Decks
 # ----------------------------------------------------------------------------
 
-def transistor_deck(deck, header, netlist, root):
+def transistor_deck(deck, header, netlist):
     """A bench deck with signoff's header and cells in place of its own core."""
     lines = []
     for line in Path(deck).read_text().splitlines():
@@ -306,10 +306,10 @@ def run(root, folder, header, netlist, vdd):
     shutil.copy(osdi, folder / "lna.osdi")
 
     # 1. transistors
-    simulate(transistor_deck(root / "benches/sp.sp", header, netlist, root), "sp.sp", folder)
+    simulate(transistor_deck(root / "benches/sp.sp", header, netlist), "sp.sp", folder)
     networks = {setting: sp.read_network(folder / f"lna_{setting}.s2p") for setting in SETTINGS}
     deck = root / "benches/compression.sp"
-    simulate(transistor_deck(deck, header, netlist, root), "compression.sp", folder)
+    simulate(transistor_deck(deck, header, netlist), "compression.sp", folder)
     sweeps = compression.read_table(folder / compression.TABLE)
     tone_hz = {"low": deck_parameter(deck, "flow"), "high": deck_parameter(deck, "fhigh")}
 

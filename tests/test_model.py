@@ -175,14 +175,14 @@ def test_deck_without_the_core(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\n.include ../circuits/lna.sp\n.end\n")
     with pytest.raises(model.MeasureError, match="does not include lna_core.sp"):
-        model.transistor_deck(deck, "header.spice", "cells.spice", tmp_path)
+        model.transistor_deck(deck, "header.spice", "cells.spice")
 
 
 def test_deck_takes_signoffs_core(tmp_path):
     deck = tmp_path / "benches" / "deck.sp"
     deck.parent.mkdir()
     deck.write_text("* title\n.include ../circuits/lna_core.sp\n.include fixture.sp\n.end\n")
-    text = model.transistor_deck(deck, "/run/header.spice", "/run/cells.spice", tmp_path)
+    text = model.transistor_deck(deck, "/run/header.spice", "/run/cells.spice")
     assert text.splitlines()[:4] == ["* title", ".include /run/header.spice", ".include /run/cells.spice",
                                      f".include {(tmp_path / 'benches' / 'fixture.sp').resolve()}"]
 
