@@ -91,7 +91,7 @@ requirements.txt and installed into build/venv by both commands below.
 | `make` | runs every bench at the typical corner and writes build/results/table.md and the plots in doc/plots |
 | `make test` | compiles the model, draws and extracts the core, runs the own rule checks and the tests (pytest), prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
-On 8 cores `make test` takes over an hour, most of it in the transient and
+On 8 cores `make test` takes about an hour, most of it in the transient and
 model benches on the extracted core, with its 234 varactor fingers in the
 kit's RF model, and in the model's planted fault, which redraws the core and
 reruns the model bench at every corner.
