@@ -21,3 +21,11 @@ Xout   iref iset vdd vdd  sg13_hv_pmos w=40u l=2u ng=8
 Lbond  source bond  1n
 Rbond  bond   vdd   0.2
 .ends bench_supply
+
+* ----------------------------------------------------------------------------
+* Ground path, several down-bonds from the chip's vss to the bench ground
+* ----------------------------------------------------------------------------
+.subckt bench_ground vss ground
+Lbond  vss   bond    0.3n
+Rbond  bond  ground  0.1
+.ends bench_ground

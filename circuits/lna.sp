@@ -3,22 +3,32 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Coil, Q = 10 at 5.5 GHz
+* Coil, Q = 10 at 5.5 GHz, with its own DC resistance
 * ----------------------------------------------------------------------------
-* The series resistance is fixed, so the coil's Q grows with frequency.
-.subckt lna_coil a b l=1n
-L1  a  mid  {l}
-R1  mid  b  {2*3.14159265*5.5e9*l/10}
+* The RF loss rloss is shunted by lshunt, whose reactance at 5.5 GHz is ten
+* times rloss, so no bias point rests on it. rdc is the metal's own DC
+* resistance. Both are solved so that the coil is exactly l with Q = 10 at
+* 5.5 GHz. Below 5.5 GHz the loss falls faster than a fixed resistor's, so the
+* Q is higher there than a fixed series resistor gives.
+.subckt lna_coil a b l=1n rdc=0.05
+.param w0     = {2*3.14159265*5.5e9}
+.param rq     = {w0*l/10}
+.param rloss  = {(rq - rdc)*1.01}
+.param lshunt = {10*rloss/w0}
+L1  a    mid  {l - rloss*10/(101*w0)}
+R1  mid  loss {rloss}
+L2  mid  loss {lshunt}
+R2  loss b    {rdc}
 .ends lna_coil
 
 * ----------------------------------------------------------------------------
 * LNA
 * ----------------------------------------------------------------------------
-.subckt lna rfin rfout band iref vdd vss
+.subckt lna rfin rfout band iref vdd vss vsse
 Xcore  rfin lbin base emit tank rfout band iref vdd vss  lna_core
-Xlb    lbin  base  lna_coil l=0.95n    ; input series resonance with Q1's input
-Xle    emit  vss   lna_coil l=0.35n    ; sets the real part of the input
-Xld    vdd   tank  lna_coil l=0.72n    ; tank, sets the peak impedance and so the gain
+Xlb    lbin  base  lna_coil l=0.95n rdc=0.1   ; input series resonance with Q1's input
+Xle    emit  vsse  lna_coil l=0.35n rdc=0.05  ; sets the real part of the input, its bond to its own pin included
+Xld    vdd   tank  lna_coil l=0.72n rdc=0.1   ; tank, sets the peak impedance and so the gain
 
 * ----------------------------------------------------------------------------
 * Varactor well junction
