@@ -11,7 +11,6 @@
 * ----------------------------------------------------------------------------
 Vdd   supply 0 {vdd}
 Xsup  supply vdd  bench_supply
-Xgnd  chipgnd 0  bench_ground
 Iset   iset  0  pwl(0 0 200n 0 201n 100u)
 Xiref  iset  iref  vdd  bench_iref
 
@@ -23,7 +22,7 @@ Rload  rfout  0     50
 Vband  bsrc   0     0
 Rband  bsrc   band  1k
 
-Xdut   rfin rfout band iref vdd chipgnd 0  lna
+Xdut   rfin rfout band iref vdd 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy of Rc4 at the same corner, for Q4's current
@@ -34,7 +33,7 @@ Xrtest rtest  0 0    rppd w=10u l=0.5u
 * ----------------------------------------------------------------------------
 * Saved vectors
 * ----------------------------------------------------------------------------
-.save @r.xdut.xle.r2[i] v(rtest) v(chipgnd) v(xdut.xcore.fout) v(vdd) v(iref) v(xdut.emit) v(xdut.xcore.bline)
+.save @r.xdut.xle.r2[i] v(rtest) v(xdut.xcore.fout) v(vdd) v(iref) v(xdut.emit) v(xdut.xcore.bline)
 +     v(xdut.xcore.cas) v(xdut.xcore.sink) v(xdut.xcore.hdrain)
 +     v(xdut.xcore.rcol) v(xdut.xcore.remit)
 
@@ -53,7 +52,7 @@ let q4 = (v(xdut.xcore.fout) - v(xdut.xcore.sink))*1m/v(rtest)
 
 * terminal voltages
 let q1_vce     = v(xdut.xcore.cas) - v(xdut.emit)
-let q4_vce     = v(xdut.xcore.sink) - v(chipgnd)
+let q4_vce     = v(xdut.xcore.sink)
 let ref_vce    = v(xdut.xcore.rcol) - v(xdut.xcore.remit)
 let helper_vds = v(xdut.xcore.hdrain) - v(xdut.xcore.bline)
 let headroom   = v(vdd) - v(iref)

@@ -11,7 +11,6 @@
 * supply and reference
 Vdd   supply 0 {vdd}
 Xsup  supply vdd  bench_supply
-Xgnd  chipgnd 0  bench_ground
 Iset  iset 0 100u
 Xiref iset iref vdd  bench_iref
 
@@ -26,7 +25,7 @@ Vsrc  src 0 dc 0 ac 1
 Rsrc  src rfin 50 temp=-10.15
 Rload rfout 0 50 noisy={load_noisy}
 
-Xdut  rfin rfout band iref vdd chipgnd 0  lna
+Xdut  rfin rfout band iref vdd 0 0  lna
 
 .control
 set num_threads=1

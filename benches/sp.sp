@@ -8,7 +8,6 @@
 * supply and reference
 Vdd   supply 0 {vdd}
 Xsup  supply vdd  bench_supply
-Xgnd  chipgnd 0  bench_ground
 Iset  iset 0 100u
 Xiref iset iref vdd  bench_iref
 
@@ -20,7 +19,7 @@ Rband bsrc band 1k
 V1    rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2    rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-Xdut  rfin rfout band iref vdd chipgnd 0  lna
+Xdut  rfin rfout band iref vdd 0 0  lna
 
 .control
 set num_threads=1

@@ -33,7 +33,7 @@
 .csparam vsmall = {vsmall}
 
 * ----------------------------------------------------------------------------
-* Supply ramp, one sense source, bond wire and ground path a copy
+* Supply ramp, one sense source and bond wire a copy
 * ----------------------------------------------------------------------------
 Vramp  supply 0  pwl(0 0 {tramp} {vdd})
 Vsa    supply vdda  0
@@ -44,10 +44,6 @@ Xsupa  vdda   chipa  bench_supply
 Xsupb  vddb   chipb  bench_supply
 Xsupc  vddc   chipc  bench_supply
 Xsupd  vddd   chipd  bench_supply
-Xgnda  gnda   0      bench_ground
-Xgndb  gndb   0      bench_ground
-Xgndc  gndc   0      bench_ground
-Xgndd  gndd   0      bench_ground
 
 * ----------------------------------------------------------------------------
 * Copy A, lower setting, -30 dBm at 5.25 GHz
@@ -59,7 +55,7 @@ Rbanda 0      banda  1k
 Vtonea srca   0      sin(0 {vsmall} {flow} {tone})
 Rsrca  srca   rfina  50
 Rloada rfouta 0      50
-Xa     rfina rfouta banda irefa chipa gnda 0  lna
+Xa     rfina rfouta banda irefa chipa 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy B, upper setting, -30 dBm at 5.75 GHz
@@ -70,7 +66,7 @@ Rbandb vddb   bandb  1k
 Vtoneb srcb   0      sin(0 {vsmall} {fhigh} {tone})
 Rsrcb  srcb   rfinb  50
 Rloadb rfoutb 0      50
-Xb     rfinb rfoutb bandb irefb chipb gndb 0  lna
+Xb     rfinb rfoutb bandb irefb chipb 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy C, upper setting, -21 dBm at 5.75 GHz
@@ -81,7 +77,7 @@ Rbandc vddc   bandc  1k
 Vtonec srcc   0      sin(0 {vlarge} {fhigh} {tone})
 Rsrcc  srcc   rfinc  50
 Rloadc rfoutc 0      50
-Xc     rfinc rfoutc bandc irefc chipc gndc 0  lna
+Xc     rfinc rfoutc bandc irefc chipc 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy D, lower setting, reference off for the whole run
@@ -91,7 +87,7 @@ Xirefd isetd  irefd  supply  bench_iref
 Rbandd 0      bandd  1k
 Rsrcd  0      rfind  50
 Rloadd rfoutd 0      50
-Xd     rfind rfoutd bandd irefd chipd gndd 0  lna
+Xd     rfind rfoutd bandd irefd chipd 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Step pacing during the tones
@@ -113,7 +109,7 @@ Cpace  pace 0  1p
 +     v(xb.emit) v(xb.tank) v(xb.xcore.cas) v(xb.xcore.fout) v(xb.xcore.sink) v(xb.xcore.rcol) v(xb.xcore.remit)
 +     v(xc.emit) v(xc.tank) v(xc.xcore.cas) v(xc.xcore.fout) v(xc.xcore.sink) v(xc.xcore.rcol) v(xc.xcore.remit)
 +     v(xd.emit) v(xd.tank) v(xd.xcore.cas) v(xd.xcore.fout) v(xd.xcore.sink) v(xd.xcore.rcol) v(xd.xcore.remit)
-+     v(irefb) v(irefc) v(irefd) v(gnda) v(gndb) v(gndc) v(gndd)
++     v(irefb) v(irefc) v(irefd)
 +     v(xa.xcore.bline) v(xb.xcore.bline) v(xc.xcore.bline) v(xd.xcore.bline)
 +     v(xa.xcore.hdrain) v(xb.xcore.hdrain) v(xc.xcore.hdrain) v(xd.xcore.hdrain)
 
@@ -163,7 +159,7 @@ foreach copy a b c d
   let q1  = v(x{$copy}.xcore.cas) - v(x{$copy}.emit)
   let q2  = v(x{$copy}.tank) - v(x{$copy}.xcore.cas)
   let q3  = v(chip{$copy}) - v(x{$copy}.xcore.fout)
-  let q4  = v(x{$copy}.xcore.sink) - v(gnd{$copy})
+  let q4  = v(x{$copy}.xcore.sink)
   let ref = v(x{$copy}.xcore.rcol) - v(x{$copy}.xcore.remit)
   meas tran vce_q1_{$copy}  max q1
   meas tran vce_q2_{$copy}  max q2

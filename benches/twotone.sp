@@ -41,13 +41,11 @@
 Venv  envelope 0  pwl(0 0 {tedge} {amp(ptone)})
 
 * ----------------------------------------------------------------------------
-* Supply, one bond wire and ground path a copy
+* Supply, one bond wire a copy
 * ----------------------------------------------------------------------------
 Vdd    supply 0  {vdd}
 Xsupl  supply chipl  bench_supply
 Xsuph  supply chiph  bench_supply
-Xgndl  gndl   0      bench_ground
-Xgndh  gndh   0      bench_ground
 
 * ----------------------------------------------------------------------------
 * Lower setting near 5.3 GHz
@@ -58,7 +56,7 @@ Rbandl 0      bandl  1k
 Btonel srcl   0      v = v(envelope)*(sin(2*pi*flow1*time) + sin(2*pi*flow2*time))
 Rsrcl  srcl   rfinl  50
 Rloadl rfoutl 0      50
-Xl     rfinl rfoutl bandl irefl chipl gndl 0  lna
+Xl     rfinl rfoutl bandl irefl chipl 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Upper setting near 5.7 GHz
@@ -69,7 +67,7 @@ Rbandh supply bandh  1k
 Btoneh srch   0      v = v(envelope)*(sin(2*pi*fhigh1*time) + sin(2*pi*fhigh2*time))
 Rsrch  srch   rfinh  50
 Rloadh rfouth 0      50
-Xh     rfinh rfouth bandh irefh chiph gndh 0  lna
+Xh     rfinh rfouth bandh irefh chiph 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Analysis
