@@ -56,6 +56,7 @@
 
 .csparam flow    = {flow}
 .csparam fhigh   = {fhigh}
+.csparam tedge   = {tedge}
 .csparam twindow = {twindow}
 .csparam p0     = {p0}
 .csparam p1     = {p1}
@@ -132,13 +133,17 @@ Xh     rfinh rfouth bandh irefh chiph gndh 0  lna
 * ----------------------------------------------------------------------------
 .tran 1p {tstop} 0 {tmax}
 
-.save v(envelope) v(rfoutl) v(rfouth)
+.save v(envelope) v(rfoutl) v(rfouth) v(chipl) v(chiph) v(gndl) v(gndh)
++     v(xl.emit) v(xl.tank) v(xl.xcore.cas) v(xl.xcore.fout) v(xl.xcore.sink) v(xl.xcore.rcol) v(xl.xcore.remit)
++     v(xh.emit) v(xh.tank) v(xh.xcore.cas) v(xh.xcore.fout) v(xh.xcore.sink) v(xh.xcore.rcol) v(xh.xcore.remit)
++     v(xl.xcore.gate) v(xh.xcore.gate)
 
 .control
 set num_threads=1
 run
 
 echo > compression.txt
+echo > compression_stress.txt
 
 * ----------------------------------------------------------------------------
 * Fundamental over whole periods at the end of each step
@@ -172,6 +177,41 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10
   let gain_high = db(2*high_amp/envelope_{$step})
   echo "low $&level $&gain_low" >> compression.txt
   echo "high $&level $&gain_high" >> compression.txt
+end
+
+* ----------------------------------------------------------------------------
+* Device stress over each whole step, ramp included
+* ----------------------------------------------------------------------------
+* Collector to emitter of every HBT group, and the gate-to-tank magnitude of
+* the switched fingers (gate net) and the fixed ones (vss). A failed measure
+* leaves value undefined, so the table gets a line that cannot be read.
+* The first step is read from the end of its ramp, because the initial
+* solution rings for about 0.1 ns (Q2 read 2.5 V there at ff_cold).
+let step_start = tedge
+foreach step 0 1 2 3 4 5 6 7 8 9 10
+  let level    = p{$step}
+  let step_end = e{$step}
+  foreach copy l h
+    let q1           = v(x{$copy}.xcore.cas) - v(x{$copy}.emit)
+    let q2           = v(x{$copy}.tank) - v(x{$copy}.xcore.cas)
+    let q3           = v(chip{$copy}) - v(x{$copy}.xcore.fout)
+    let q4           = v(x{$copy}.xcore.sink) - v(gnd{$copy})
+    let ref          = v(x{$copy}.xcore.rcol) - v(x{$copy}.xcore.remit)
+    let mos_switched = abs(v(x{$copy}.xcore.gate) - v(x{$copy}.tank))
+    let mos_fixed    = abs(v(gnd{$copy}) - v(x{$copy}.tank))
+    foreach group q1 q2 q3 q4 ref mos_switched mos_fixed
+      meas tran {$group}_{$copy}_{$step} max {$group} from=$&step_start to=$&step_end
+    end
+  end
+  foreach group q1 q2 q3 q4 ref mos_switched mos_fixed
+    unlet value
+    let value = {$group}_l_{$step}
+    echo "low $&level $group $&value" >> compression_stress.txt
+    unlet value
+    let value = {$group}_h_{$step}
+    echo "high $&level $group $&value" >> compression_stress.txt
+  end
+  let step_start = step_end
 end
 .endc
 .end

@@ -13,7 +13,7 @@ Vtank tank 0 dc {vdd} ac 1
 Vband bsrc 0 {band_high*vdd}
 Rband bsrc band 1k
 
-Xvar  tank band 0  lna_varactor
+Xvar  tank band gate 0  lna_varactor
 
 * well junction, as placed in lna
 Xdw   tank wsub  ddnwpsub ab=1194.5e-12 pb=141.0e-6

@@ -5,7 +5,7 @@
 .subckt lna_core rfin lbin base emit tank rfout band iref vdd vss
 Xcin  rfin lbin  cap_cmim w=40u l=40u           ; 2.4 pF input block
 Xcas  base emit tank cas bline vdd vss  lna_cascode
-Xvar  tank band vss  lna_varactor
+Xvar  tank band gate vss  lna_varactor
 Xfol  tank rfout fout sink bline vdd vss  lna_follower
 Xbia  iref bline rcol remit hdrain vdd vss  lna_bias
 

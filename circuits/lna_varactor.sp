@@ -2,7 +2,10 @@
 * lna_varactor.sp  band-switched MOS capacitor across the tank
 * ============================================================================
 
-.subckt lna_varactor tank band vss
+.subckt lna_varactor tank band gate vss
+
+* The gate net is a port so that a bench probes it by the same name on the
+* schematic and on the flat extracted core.
 
 * ----------------------------------------------------------------------------
 * Switched capacitor, 120 fingers

@@ -60,6 +60,7 @@ def test_no_point_within_the_sweep():
 
 def test_main_fails_and_prints_no_missing_point(tmp_path, capsys):
     shutil.copy(CASES / "compression_short.txt", tmp_path / "compression.txt")
+    shutil.copy(CASES / "compression_stress_known.txt", tmp_path / "compression_stress.txt")
     assert compression.main([str(tmp_path)]) == 1
     out = capsys.readouterr().out
     assert "p1db_low_dbm = " in out
@@ -68,10 +69,13 @@ def test_main_fails_and_prints_no_missing_point(tmp_path, capsys):
 
 def test_main_prints_both_points(tmp_path, capsys):
     shutil.copy(CASES / "compression_known.txt", tmp_path / "compression.txt")
+    shutil.copy(CASES / "compression_stress_known.txt", tmp_path / "compression_stress.txt")
     assert compression.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "p1db_low_dbm = -21.0342" in out
     assert "p1db_high_dbm = -18.1745" in out
+    assert "vce_max_input_v = 1.4900" in out
+    assert "mos_gate_max_input_v = 2.9700" in out
 
 
 def test_missing_setting_fails():
@@ -98,3 +102,110 @@ def test_level_names():
     assert compression.level_name(-40) == "minus40"
     assert compression.level_name(-27.5) == "minus27p5"
     assert compression.level_name(3) == "3"
+
+
+# ----------------------------------------------------------------------------
+# Device stress per level
+# ----------------------------------------------------------------------------
+
+def stress_lines(values):
+    """Table lines of {(setting, level): {group: volts}}, every group filled in."""
+    lines = []
+    for (setting, level), given in values.items():
+        for group in compression.HBT_GROUPS + compression.MOS_GROUPS:
+            lines.append(f"{setting} {level} {group} {given.get(group, 0.5)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_known_stress():
+    result = compression.stress_figures(compression.read_stress(CASES / "compression_stress_known.txt"))
+    assert result["vce_max_input_v"] == pytest.approx(1.49)
+    assert result["mos_gate_max_input_v"] == pytest.approx(2.97)
+    assert result["vce_q2_low_max_input_v"] == pytest.approx(1.47)
+    assert result["vce_q4_high_max_input_v"] == pytest.approx(1.49)
+    assert result["vce_ref_high_max_input_v"] == pytest.approx(1.07)
+    assert result["mos_switched_low_max_input_v"] == pytest.approx(2.93)
+    assert result["mos_fixed_high_max_input_v"] == pytest.approx(2.97)
+    assert result["vce_low_minus13_v"] == pytest.approx(1.38)
+    assert result["vce_high_minus13_v"] == pytest.approx(1.41)
+    assert result["vce_low_minus10_v"] == pytest.approx(1.47)
+    assert result["mos_gate_high_minus13_v"] == pytest.approx(2.69)
+    assert result["mos_gate_low_minus13_v"] == pytest.approx(2.71)
+
+
+@pytest.mark.parametrize("first, second", [(1.6, 1.2), (1.2, 1.6)])
+def test_worst_over_groups_in_both_orders(tmp_path, first, second):
+    path = tmp_path / "compression_stress.txt"
+    path.write_text(stress_lines({("low", -10): {"q2": first, "q4": second},
+                                  ("high", -10): {"q2": 0.9, "q4": 0.8}}))
+    result = compression.stress_figures(compression.read_stress(path))
+    assert result["vce_max_input_v"] == pytest.approx(max(first, second))
+    assert result["vce_q2_low_max_input_v"] == pytest.approx(first)
+    assert result["vce_q4_low_max_input_v"] == pytest.approx(second)
+
+
+@pytest.mark.parametrize("low, high", [(2.4, 3.1), (3.1, 2.4)])
+def test_worst_over_settings_in_both_orders(tmp_path, low, high):
+    path = tmp_path / "compression_stress.txt"
+    path.write_text(stress_lines({("low", -10): {"q3": low - 1, "mos_fixed": low},
+                                  ("high", -10): {"q3": high - 1, "mos_fixed": high}}))
+    stress = compression.read_stress(path)
+    result = compression.stress_figures(stress)
+    assert result["vce_max_input_v"] == pytest.approx(max(low, high) - 1)
+    assert result["mos_gate_max_input_v"] == pytest.approx(max(low, high))
+    assert compression.worst(stress, -10, ("mos_fixed",))[1] == ("low" if low > high else "high")
+
+
+def test_worst_at_the_stated_level_only(tmp_path):
+    path = tmp_path / "compression_stress.txt"
+    path.write_text(stress_lines({("low", -13): {"q2": 1.9}, ("high", -13): {"q2": 1.8},
+                                  ("low", -10): {"q2": 1.3}, ("high", -10): {"q2": 1.4}}))
+    result = compression.stress_figures(compression.read_stress(path))
+    assert result["vce_max_input_v"] == pytest.approx(1.4)
+    assert result["vce_low_minus13_v"] == pytest.approx(1.9)
+
+
+def test_stated_level_missing_fails(tmp_path):
+    path = tmp_path / "compression_stress.txt"
+    path.write_text(stress_lines({("low", -13): {}, ("high", -13): {}}))
+    with pytest.raises(compression.MeasureError):
+        compression.stress_figures(compression.read_stress(path))
+    path.write_text(stress_lines({("low", -10): {}}))
+    with pytest.raises(compression.MeasureError):
+        compression.stress_figures(compression.read_stress(path))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "low -10 q2\n",
+    "low -10 q2 1.2 V\n",
+    "low -10 q2 one\n",
+    "low -10 q2 nan\n",
+    "low -10 q5 1.2\n",
+    "middle -10 q2 1.2\n",
+    "low -10 q2 $&value\n",
+])
+def test_garbled_stress_fails(tmp_path, text):
+    path = tmp_path / "compression_stress.txt"
+    path.write_text(text)
+    with pytest.raises(compression.MeasureError):
+        compression.read_stress(path)
+
+
+def test_missing_stress_fails(tmp_path, capsys):
+    with pytest.raises(compression.MeasureError):
+        compression.read_stress(tmp_path / "compression_stress.txt")
+    path = tmp_path / "compression_stress.txt"
+    full = stress_lines({("low", -10): {}, ("high", -10): {}})
+    path.write_text("\n".join(line for line in full.splitlines() if " ref " not in line or "high" in line) + "\n")
+    with pytest.raises(compression.MeasureError, match="lacks ref"):
+        compression.read_stress(path)
+    path.write_text(full + "low -10 q2 0.7\n")
+    with pytest.raises(compression.MeasureError, match="twice"):
+        compression.read_stress(path)
+    path.unlink()
+    shutil.copy(CASES / "compression_known.txt", tmp_path / "compression.txt")
+    assert compression.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "p1db_low_dbm = " in out
+    assert "vce_max_input_v" not in out
