@@ -131,7 +131,7 @@ Xh     rfinh rfouth bandh irefh chiph 0 0  lna
 * ----------------------------------------------------------------------------
 .tran 1p {tstop} 0 {tmax}
 
-.save v(envelope) v(rfoutl) v(rfouth) v(chipl) v(chiph) v(gndl) v(gndh)
+.save v(envelope) v(rfoutl) v(rfouth) v(chipl) v(chiph)
 +     v(xl.emit) v(xl.tank) v(xl.xcore.cas) v(xl.xcore.fout) v(xl.xcore.sink) v(xl.xcore.rcol) v(xl.xcore.remit)
 +     v(xh.emit) v(xh.tank) v(xh.xcore.cas) v(xh.xcore.fout) v(xh.xcore.sink) v(xh.xcore.rcol) v(xh.xcore.remit)
 +     v(xl.xcore.gate) v(xh.xcore.gate)
@@ -193,10 +193,10 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10
     let q1           = v(x{$copy}.xcore.cas) - v(x{$copy}.emit)
     let q2           = v(x{$copy}.tank) - v(x{$copy}.xcore.cas)
     let q3           = v(chip{$copy}) - v(x{$copy}.xcore.fout)
-    let q4           = v(x{$copy}.xcore.sink) - v(gnd{$copy})
+    let q4           = v(x{$copy}.xcore.sink)
     let ref          = v(x{$copy}.xcore.rcol) - v(x{$copy}.xcore.remit)
     let mos_switched = abs(v(x{$copy}.xcore.gate) - v(x{$copy}.tank))
-    let mos_fixed    = abs(v(gnd{$copy}) - v(x{$copy}.tank))
+    let mos_fixed    = abs(v(x{$copy}.tank))
     foreach group q1 q2 q3 q4 ref mos_switched mos_fixed
       meas tran {$group}_{$copy}_{$step} max {$group} from=$&step_start to=$&step_end
     end
