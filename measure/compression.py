@@ -15,7 +15,9 @@ STRESS_TABLE = "compression_stress.txt"
 
 HBT_GROUPS = ("q1", "q2", "q3", "q4", "ref")
 MOS_GROUPS = ("mos_switched", "mos_fixed")
-MAX_INPUT_DBM = -10.0           # the stated maximum input level
+# The stated maximum input: the highest step at which every HBT stays within
+# 1.5 V at every corner. The tank's crest is not bounded above it.
+MAX_INPUT_DBM = -22.0
 
 
 class MeasureError(Exception):

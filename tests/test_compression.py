@@ -126,18 +126,18 @@ def test_known_stress():
     assert result["vce_ref_high_max_input_v"] == pytest.approx(1.07)
     assert result["mos_switched_low_max_input_v"] == pytest.approx(2.93)
     assert result["mos_fixed_high_max_input_v"] == pytest.approx(2.97)
-    assert result["vce_low_minus13_v"] == pytest.approx(1.38)
-    assert result["vce_high_minus13_v"] == pytest.approx(1.41)
-    assert result["vce_low_minus10_v"] == pytest.approx(1.47)
-    assert result["mos_gate_high_minus13_v"] == pytest.approx(2.69)
-    assert result["mos_gate_low_minus13_v"] == pytest.approx(2.71)
+    assert result["vce_low_minus25_v"] == pytest.approx(1.38)
+    assert result["vce_high_minus25_v"] == pytest.approx(1.41)
+    assert result["vce_low_minus22_v"] == pytest.approx(1.47)
+    assert result["mos_gate_high_minus25_v"] == pytest.approx(2.69)
+    assert result["mos_gate_low_minus25_v"] == pytest.approx(2.71)
 
 
 @pytest.mark.parametrize("first, second", [(1.6, 1.2), (1.2, 1.6)])
 def test_worst_over_groups_in_both_orders(tmp_path, first, second):
     path = tmp_path / "compression_stress.txt"
-    path.write_text(stress_lines({("low", -10): {"q2": first, "q4": second},
-                                  ("high", -10): {"q2": 0.9, "q4": 0.8}}))
+    path.write_text(stress_lines({("low", -22): {"q2": first, "q4": second},
+                                  ("high", -22): {"q2": 0.9, "q4": 0.8}}))
     result = compression.stress_figures(compression.read_stress(path))
     assert result["vce_max_input_v"] == pytest.approx(max(first, second))
     assert result["vce_q2_low_max_input_v"] == pytest.approx(first)
@@ -147,43 +147,43 @@ def test_worst_over_groups_in_both_orders(tmp_path, first, second):
 @pytest.mark.parametrize("low, high", [(2.4, 3.1), (3.1, 2.4)])
 def test_worst_over_settings_in_both_orders(tmp_path, low, high):
     path = tmp_path / "compression_stress.txt"
-    path.write_text(stress_lines({("low", -10): {"q3": low - 1, "mos_fixed": low},
-                                  ("high", -10): {"q3": high - 1, "mos_fixed": high}}))
+    path.write_text(stress_lines({("low", -22): {"q3": low - 1, "mos_fixed": low},
+                                  ("high", -22): {"q3": high - 1, "mos_fixed": high}}))
     stress = compression.read_stress(path)
     result = compression.stress_figures(stress)
     assert result["vce_max_input_v"] == pytest.approx(max(low, high) - 1)
     assert result["mos_gate_max_input_v"] == pytest.approx(max(low, high))
-    assert compression.worst(stress, -10, ("mos_fixed",))[1] == ("low" if low > high else "high")
+    assert compression.worst(stress, -22, ("mos_fixed",))[1] == ("low" if low > high else "high")
 
 
 def test_worst_at_the_stated_level_only(tmp_path):
     path = tmp_path / "compression_stress.txt"
-    path.write_text(stress_lines({("low", -13): {"q2": 1.9}, ("high", -13): {"q2": 1.8},
-                                  ("low", -10): {"q2": 1.3}, ("high", -10): {"q2": 1.4}}))
+    path.write_text(stress_lines({("low", -25): {"q2": 1.9}, ("high", -25): {"q2": 1.8},
+                                  ("low", -22): {"q2": 1.3}, ("high", -22): {"q2": 1.4}}))
     result = compression.stress_figures(compression.read_stress(path))
     assert result["vce_max_input_v"] == pytest.approx(1.4)
-    assert result["vce_low_minus13_v"] == pytest.approx(1.9)
+    assert result["vce_low_minus25_v"] == pytest.approx(1.9)
 
 
 def test_stated_level_missing_fails(tmp_path):
     path = tmp_path / "compression_stress.txt"
-    path.write_text(stress_lines({("low", -13): {}, ("high", -13): {}}))
+    path.write_text(stress_lines({("low", -25): {}, ("high", -25): {}}))
     with pytest.raises(compression.MeasureError):
         compression.stress_figures(compression.read_stress(path))
-    path.write_text(stress_lines({("low", -10): {}}))
+    path.write_text(stress_lines({("low", -22): {}}))
     with pytest.raises(compression.MeasureError):
         compression.stress_figures(compression.read_stress(path))
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "low -10 q2\n",
-    "low -10 q2 1.2 V\n",
-    "low -10 q2 one\n",
-    "low -10 q2 nan\n",
-    "low -10 q5 1.2\n",
-    "middle -10 q2 1.2\n",
-    "low -10 q2 $&value\n",
+    "low -22 q2\n",
+    "low -22 q2 1.2 V\n",
+    "low -22 q2 one\n",
+    "low -22 q2 nan\n",
+    "low -22 q5 1.2\n",
+    "middle -22 q2 1.2\n",
+    "low -22 q2 $&value\n",
 ])
 def test_garbled_stress_fails(tmp_path, text):
     path = tmp_path / "compression_stress.txt"
@@ -196,11 +196,11 @@ def test_missing_stress_fails(tmp_path, capsys):
     with pytest.raises(compression.MeasureError):
         compression.read_stress(tmp_path / "compression_stress.txt")
     path = tmp_path / "compression_stress.txt"
-    full = stress_lines({("low", -10): {}, ("high", -10): {}})
+    full = stress_lines({("low", -22): {}, ("high", -22): {}})
     path.write_text("\n".join(line for line in full.splitlines() if " ref " not in line or "high" in line) + "\n")
     with pytest.raises(compression.MeasureError, match="lacks ref"):
         compression.read_stress(path)
-    path.write_text(full + "low -10 q2 0.7\n")
+    path.write_text(full + "low -22 q2 0.7\n")
     with pytest.raises(compression.MeasureError, match="twice"):
         compression.read_stress(path)
     path.unlink()
