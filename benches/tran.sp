@@ -26,6 +26,10 @@
 .param vsmall = {sqrt(8*50*1e-3*10**(-30/10))}
 .param vlarge = {sqrt(8*50*1e-3*10**(-21/10))}
 
+* Scales the reference current, so that a run can stand in for a reference
+* whose mean area is off (1/0.894 for eight instances at -3 sigma).
+.param iref_scale = 1
+
 .csparam tone   = {tone}
 .csparam tstop  = {tstop}
 .csparam flow   = {flow}
@@ -52,7 +56,7 @@ Xgndd  gndd   0      bench_ground
 * ----------------------------------------------------------------------------
 * Copy A, lower setting, -30 dBm at 5.25 GHz
 * ----------------------------------------------------------------------------
-Iseta  iseta  0  pwl(0 0 {tref} 0 {tref+tedge} 100u)
+Iseta  iseta  0  pwl(0 0 {tref} 0 {tref+tedge} {100u*iref_scale})
 Xirefa iseta  mirra  supply  bench_iref
 Vira   mirra  irefa  0
 Rbanda 0      banda  1k
@@ -64,7 +68,7 @@ Xa     rfina rfouta banda irefa chipa gnda 0  lna
 * ----------------------------------------------------------------------------
 * Copy B, upper setting, -30 dBm at 5.75 GHz
 * ----------------------------------------------------------------------------
-Isetb  isetb  0  pwl(0 0 {tref} 0 {tref+tedge} 100u)
+Isetb  isetb  0  pwl(0 0 {tref} 0 {tref+tedge} {100u*iref_scale})
 Xirefb isetb  irefb  supply  bench_iref
 Rbandb vddb   bandb  1k
 Vtoneb srcb   0      sin(0 {vsmall} {fhigh} {tone})
@@ -75,7 +79,7 @@ Xb     rfinb rfoutb bandb irefb chipb gndb 0  lna
 * ----------------------------------------------------------------------------
 * Copy C, upper setting, -21 dBm at 5.75 GHz
 * ----------------------------------------------------------------------------
-Isetc  isetc  0  pwl(0 0 {tref} 0 {tref+tedge} 100u)
+Isetc  isetc  0  pwl(0 0 {tref} 0 {tref+tedge} {100u*iref_scale})
 Xirefc isetc  irefc  supply  bench_iref
 Rbandc vddc   bandc  1k
 Vtonec srcc   0      sin(0 {vlarge} {fhigh} {tone})
