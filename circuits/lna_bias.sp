@@ -4,22 +4,64 @@
 
 .subckt lna_bias iref bline rcol remit hdrain vdd vss
 
-* reference, one emitter at 0.1 mA
-Xrcr  iref rcol vss  rppd w=0.5u l=5.4u          ; 2.9 kohm, drops 0.29 V to keep the reference below 1.5 V
-Xqr   rcol rbase remit vss  npn13G2 Nx=1         ; one emitter, the unit of the mirror ratios
-Xrbr  bline rbase vss  rppd w=0.5u l=19.2u b=9   ; 101 kohm, 40 times Rb1, ten segments
+* ----------------------------------------------------------------------------
+* Pin current times seven
+* ----------------------------------------------------------------------------
+* Xmr and Xmm share their gate, and their sources return to rcol through
+* equal rppd segments, one for Xmr and six for Xmm. Xmm then carries six
+* times the pin current that Xmr passes. The segments drop 0.15 V, which
+* holds the ratio within about 1% against the two devices' Vds, because
+* their output conductance alone moved it by 3% per 0.1 V. Xmr's Vgs also
+* keeps the reference below 1.5 V, as a collector resistor did.
+Xmr   iref iref smr vss  sg13_lv_nmos w=40u l=2u ng=4        ; 0.1 mA from the pin
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xmm   mdrain iref smm vss  sg13_lv_nmos w=240u l=2u ng=24    ; 0.6 mA from vdd
++     as=34.4p ad=34.4p ps=250u pd=250u
+Xrsr  smr rcol vss  rppd w=1u l=5.5u             ; 1.5 kohm
+Xrsa  smm rcol vss  rppd w=1u l=5.5u
+Xrsb  smm rcol vss  rppd w=1u l=5.5u
+Xrsc  smm rcol vss  rppd w=1u l=5.5u
+Xrsd  smm rcol vss  rppd w=1u l=5.5u
+Xrse  smm rcol vss  rppd w=1u l=5.5u
+Xrsf  smm rcol vss  rppd w=1u l=5.5u
+Xrmd  vdd mdrain vss  rppd w=2u l=5.2u          ; 0.7 kohm, holds Xmm's Vds below 1.2 V
+
+* Before the keep-alive has charged iref, Xmm is off and Xrmd would pull its
+* drain to vdd. The clamp holds the drain within a threshold of iref. It
+* carries the pin's share of the bias while the reference is off, so Q1 and
+* Q4 then idle near half their current. With the reference on, Xrmd's drop
+* leaves it at least 0.17 V below its threshold.
+Xmda  mdrain mdrain mclamp vss  sg13_lv_nmos w=8u l=0.3u ng=4  ; drain clamp, two thresholds
++     as=2.72p ad=1.52p ps=18.7u pd=9.5u
+Xmdb  mclamp mclamp iref vss  sg13_lv_nmos w=8u l=0.3u ng=4
++     as=2.72p ad=1.52p ps=18.7u pd=9.5u
+
+* ----------------------------------------------------------------------------
+* Reference, 8 x 1 emitter at 0.1 mA each
+* ----------------------------------------------------------------------------
+* Each instance draws its own area, so eight average the kit's 10% spread to
+* 3.5%. They run at Q1's current density, so the ratios hold at every
+* temperature and resistor corner.
+Xqra  rcol rbase remit vss  npn13G2 Nx=1
+Xqrb  rcol rbase remit vss  npn13G2 Nx=1
+Xqrc  rcol rbase remit vss  npn13G2 Nx=1
+Xqrd  rcol rbase remit vss  npn13G2 Nx=1
+Xqre  rcol rbase remit vss  npn13G2 Nx=1
+Xqrf  rcol rbase remit vss  npn13G2 Nx=1
+Xqrg  rcol rbase remit vss  npn13G2 Nx=1
+Xqrh  rcol rbase remit vss  npn13G2 Nx=1
+Xrbr  bline rbase vss  rppd w=0.5u l=24.6u       ; 12.8 kohm, 5 times Rb1
 Xcbr  bline rbase  cap_cmim w=25u l=25u         ; 0.94 pF, carries the base line's steps past Rbr
-Xrer  remit vss vss  rppd w=10u l=0.5u           ; 20 ohm, centres Q1 and Q4 on their ratios
+Xrer  remit vss vss  rppd w=50u l=0.5u           ; 3.3 ohm
 
-* The drawn core puts about 30 fF on the reference's base, mostly to vss and
-* to the helper's drain. With Rbr that made a pole near 50 MHz inside the
-* mirror loop, and Q4 overshot by 40% at ff_cold. Xcbr is large against it,
-* so the base follows the base line. At 0.22 pF it did not help (29%).
+* Q1's emitter returns through Le (0.05 ohm at DC) to its own pin, while the
+* reference and Q4 return to vss, which sits about 0.8 mV above the bench
+* ground through the ground path. Xrer's 2.6 mV and the multiplier ratio
+* centre Q1 near 4.0 mA.
 
-* Q1's emitter returns through Le (1.2 ohm) and Q4's goes straight to vss,
-* so one emitter resistor cannot match both. Xrer lies between 0 and 40 Le.
-
-* beta helper
+* ----------------------------------------------------------------------------
+* Beta helper
+* ----------------------------------------------------------------------------
 Xmh   hdrain iref bline vss  sg13_lv_nmos w=20u l=0.5u ng=8 ; wide, for a small Vgs at ss_cold
 +     as=4.55p ad=3.8p ps=28.6u pd=23.0u
 Xrhd  vdd hdrain vss  rppd w=0.5u l=15u          ; 7.8 kohm, holds the helper's Vds below 1.2 V
@@ -30,22 +72,17 @@ Xrbl  bline vss vss  rppd w=0.5u l=15.9u         ; 8.2 kohm, 0.1 mA floor under 
 * between 0.1 V (ss_cold, 1.9 V, reference on) and 0.6 V (ff_hot, 2.1 V).
 * At ss_cold the helper leaves saturation, which costs 20 mV of iref headroom.
 
-* drain clamp
+* helper drain clamp
 Xmc   hdrain hdrain iref vss  sg13_lv_nmos w=4u l=0.3u ng=2  ; 0.7 V at most while it charges iref
 +     as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* Before the keep-alive has charged iref, the helper is off and Xrhd would
-* pull its drain to vdd. The clamp holds the drain within a threshold of iref
-* and charges the compensation capacitors itself. With the reference on, its
-* body effect and Xrhd's drop keep it below 0.1 uA (ff_hot). With the
-* reference off it adds up to 10 uA to the keep-alive, and Q1 and Q4 then
-* idle near a tenth of their current (ff_hot).
-
-* keep-alive
+* ----------------------------------------------------------------------------
+* Keep-alive and compensation
+* ----------------------------------------------------------------------------
 Xrk   vdd iref vss  rppd w=0.5u l=57u b=19       ; 0.59 Mohm, 2.2 uA at ff_hot with the reference off
 
-* compensation, dominant pole at iref
-Xcca  iref vss  cap_cmim w=50u l=50u             ; 4 x 3.76 pF, for Q4 overshoot near 12% at ff_cold
+* dominant pole at iref
+Xcca  iref vss  cap_cmim w=50u l=50u             ; 4 x 3.76 pF
 Xccb  iref vss  cap_cmim w=50u l=50u
 Xccc  iref vss  cap_cmim w=50u l=50u
 Xccd  iref vss  cap_cmim w=50u l=50u
