@@ -7,16 +7,30 @@
 * ----------------------------------------------------------------------------
 * Pin current times seven
 * ----------------------------------------------------------------------------
-* Xmr and Xmm share their gate, and their sources return to rcol through
-* equal rppd segments, one for Xmr and six for Xmm. Xmm then carries six
-* times the pin current that Xmr passes. The segments drop 0.15 V, which
-* holds the ratio within about 1% against the two devices' Vds, because
-* their output conductance alone moved it by 3% per 0.1 V. Xmr's Vgs also
-* keeps the reference below 1.5 V, as a collector resistor did.
+* Xmr and the six Xmm units share their gate, and their sources return to
+* rcol through equal rppd segments, one for Xmr and six in parallel for the
+* units, so the units carry six times the pin current that Xmr passes. The
+* segments drop 0.15 V, which holds the ratio within about 1% against the
+* devices' Vds, because their output conductance alone moved it by 3% per
+* 0.1 V. Xmr's Vgs also keeps the reference below 1.5 V, as a collector
+* resistor did, and leaves 0.45 V of iref headroom at ss_cold.
+*
+* The units are drawn at Xmr's own size. One 24-finger device was 57 um
+* long, and its middle lay beyond the 20 um reach of a substrate tie.
 Xmr   iref iref smr vss  sg13_lv_nmos w=40u l=2u ng=4        ; 0.1 mA from the pin
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
-Xmm   mdrain iref smm vss  sg13_lv_nmos w=240u l=2u ng=24    ; 0.6 mA from vdd
-+     as=34.4p ad=34.4p ps=250u pd=250u
+Xmma  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4        ; 0.6 mA from vdd
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xmmb  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xmmc  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xmmd  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xmme  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xmmf  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
 Xrsr  smr rcol vss  rppd w=1u l=5.5u             ; 1.5 kohm
 Xrsa  smm rcol vss  rppd w=1u l=5.5u
 Xrsb  smm rcol vss  rppd w=1u l=5.5u
@@ -24,24 +38,24 @@ Xrsc  smm rcol vss  rppd w=1u l=5.5u
 Xrsd  smm rcol vss  rppd w=1u l=5.5u
 Xrse  smm rcol vss  rppd w=1u l=5.5u
 Xrsf  smm rcol vss  rppd w=1u l=5.5u
-Xrmd  vdd mdrain vss  rppd w=2u l=5.2u          ; 0.7 kohm, holds Xmm's Vds below 1.2 V
+Xrmd  vdd mdrain vss  rppd w=2u l=5.2u          ; 0.7 kohm, holds the units' Vds below 1.2 V
 
-* Before the keep-alive has charged iref, Xmm is off and Xrmd would pull its
-* drain to vdd. The clamp holds the drain within a threshold of iref. It
-* carries the pin's share of the bias while the reference is off, so Q1 and
-* Q4 then idle near half their current. With the reference on, Xrmd's drop
-* leaves it at least 0.17 V below its threshold.
+* Before the keep-alive has charged iref, the units are off and Xrmd would
+* pull their drains to vdd. The clamp holds the drains within two thresholds
+* of iref and carries the pin's share of the bias while the reference is off.
+* Q1 and Q4 then stay at or below 1.27 V (ss_hot, 2.1 V). With the reference
+* on, Xrmd's drop keeps the clamp off.
 Xmda  mdrain mdrain mclamp vss  sg13_lv_nmos w=8u l=0.3u ng=4  ; drain clamp, two thresholds
 +     as=2.72p ad=1.52p ps=18.7u pd=9.5u
 Xmdb  mclamp mclamp iref vss  sg13_lv_nmos w=8u l=0.3u ng=4
 +     as=2.72p ad=1.52p ps=18.7u pd=9.5u
 
 * ----------------------------------------------------------------------------
-* Reference, 8 x 1 emitter at 0.1 mA each
+* Reference, 8 x 1 emitter at Q1's current density
 * ----------------------------------------------------------------------------
-* Each instance draws its own area, so eight average the kit's 10% spread to
-* 3.5%. They run at Q1's current density, so the ratios hold at every
-* temperature and resistor corner.
+* Each instance draws its own area mismatch, so eight average the kit's 10%
+* to 3.5%. At Q1's current density the ratios hold at every temperature and
+* resistor corner.
 Xqra  rcol rbase remit vss  npn13G2 Nx=1
 Xqrb  rcol rbase remit vss  npn13G2 Nx=1
 Xqrc  rcol rbase remit vss  npn13G2 Nx=1
@@ -55,9 +69,9 @@ Xcbr  bline rbase  cap_cmim w=25u l=25u         ; 0.94 pF, carries the base line
 Xrer  remit vss vss  rppd w=50u l=0.5u           ; 3.3 ohm
 
 * Q1's emitter returns through Le (0.05 ohm at DC) to its own pin, while the
-* reference and Q4 return to vss, which sits about 0.8 mV above the bench
-* ground through the ground path. Xrer's 2.6 mV and the multiplier ratio
-* centre Q1 near 4.0 mA.
+* reference and Q4 return to vss. Xrer and the multiplier ratio centre Q1 on
+* 3.92 mA and Q4 on 6.35 mA at tt, within 3.72 to 4.15 mA and 6.03 to
+* 6.69 mA over the five corners.
 
 * ----------------------------------------------------------------------------
 * Beta helper
@@ -82,6 +96,8 @@ Xmc   hdrain hdrain iref vss  sg13_lv_nmos w=4u l=0.3u ng=2  ; 0.7 V at most whi
 Xrk   vdd iref vss  rppd w=0.5u l=57u b=19       ; 0.59 Mohm, 2.2 uA at ff_hot with the reference off
 
 * dominant pole at iref
+* A reference step overshoots by 9.7% at ff_cold (Q4) and by 2.4% or less at
+* the other corners.
 Xcca  iref vss  cap_cmim w=50u l=50u             ; 4 x 3.76 pF
 Xccb  iref vss  cap_cmim w=50u l=50u
 Xccc  iref vss  cap_cmim w=50u l=50u

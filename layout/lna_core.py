@@ -36,10 +36,21 @@ DEVICES = [
     # band 2, pins down and up, the input's parts at the coil pins
     ("xcas.xcx",   "cmim",    {"w": "18u", "l": "18u"},    ("base", "emit"),           "parts"),
     ("xcas.xrb1",  "rppd",    rppd("0.5u", "4.7u"),        ("bline", "base"),          "parts"),
-    ("xbia.xrbr",  "rppd",    rppd("0.5u", "19.2u", 9),    ("bline", "rbase"),         "parts"),
+    ("xbia.xrbr",  "rppd",    rppd("0.5u", "24.6u"),       ("bline", "rbase"),         "parts"),
     ("xfol.xrb4",  "rppd",    rppd("0.5u", "2.79u"),       ("bline", "sbase"),         "parts"),
-    ("xbia.xrer",  "rppd",    rppd("10u", "0.5u"),         ("vss", "remit"),           "parts"),
-    ("xbia.xrcr",  "rppd",    rppd("0.5u", "5.4u"),        ("iref", "rcol"),           "parts"),
+    ("xbia.xrer",  "rppd",    rppd("50u", "0.5u"),         ("vss", "remit"),           "parts"),
+    ("xbia.xmr",   "nmos",    {"w": "40u", "l": "2u", "ng": "4"},
+                                                           ("iref", "iref", "smr"),    "parts"),
+    ("xbia.xrsr",  "rppd",    rppd("1u", "5.5u"),          ("smr", "rcol"),            "parts"),
+    *[line for s in "abcdef" for line in (
+        ("xbia.xmm" + s, "nmos", {"w": "40u", "l": "2u", "ng": "4"},
+                                                           ("mdrain", "iref", "smm"),  "parts"),
+        ("xbia.xrs" + s, "rppd", rppd("1u", "5.5u"),       ("smm", "rcol"),            "parts"))],
+    ("xbia.xmda",  "nmos",    {"w": "8u", "l": "0.3u", "ng": "4"},
+                                                           ("mdrain", "mdrain", "mclamp"), "parts"),
+    ("xbia.xrmd",  "rppd",    rppd("2u", "5.2u"),          ("vdd", "mdrain"),          "parts"),
+    ("xbia.xmdb",  "nmos",    {"w": "8u", "l": "0.3u", "ng": "4"},
+                                                           ("mclamp", "mclamp", "iref"), "parts"),
     ("xbia.xrk",   "rppd",    rppd("0.5u", "57u", 19),     ("vdd", "iref"),            "parts"),
     ("xbia.xrhd",  "rppd",    rppd("0.5u", "15u"),         ("vdd", "hdrain"),          "parts"),
     ("xbia.xmh",   "nmos",    {"w": "20u", "l": "0.5u", "ng": "8"},
@@ -50,7 +61,8 @@ DEVICES = [
     # band 3, the matching row in this order
     *[("xcas.xq1" + s, "npn13G2", NPN5,                    ("cas", "base", "emit"),    "row")
       for s in "abcdefgh"],
-    ("xbia.xqr",   "npn13G2", {"Nx": 1},                   ("rcol", "rbase", "remit"), "row"),
+    *[("xbia.xqr" + s, "npn13G2", {"Nx": 1},               ("rcol", "rbase", "remit"), "row")
+      for s in "abcdefgh"],
     *[("xfol.xq4" + s, "npn13G2", NPN5,                    ("sink", "sbase", "vss"),   "row")
       for s in "abcdefghijklm"],
     # band 4, after the varactor's merged well
