@@ -321,3 +321,57 @@ count. Le at 0.035 nH in place of 0.35 nH raised the gain by 5 dB but left
 the IIP3 at -10.8 dBm at tt. Cb4 drawn 5 by 5 um left it at -11.3 dBm, since
 the follower's clipping through Q4's base moves the 1-dB point (-21.9 dBm)
 more than the cubic region. Both stay above the specification's -12 dBm.
+
+34. The chip's ground bond breaks stability at ff_cold
+======================================================
+
+With the chip's vss fed from the bench ground through 0.3 nH and 0.1 ohm in
+the sp bench and Le on its own pin, mu fell from 1.19 to 0.70 at ff_cold,
+near 6.1 GHz in the upper setting (extracted core, ``make ground-record``).
+The output current returns to the board through that bond, so the chip's vss
+moves with the output signal. The input nets carry about 63 fF of wiring
+capacitance to vss (base 32 fF, lbin 21 fF, rfin 10.5 fF), and the cascode's
+base is bypassed to the supply, so the moving ground reaches Q1's base and
+collector. S12 rose from -57 dB to -26 dB there. Removing the input nets'
+capacitance to vss from the extracted netlist restored mu to 1.21, and
+halving it gave 0.99. Routing the base on TopMetal1 over a wide emitter track
+took base, lbin and rfin from 63 to 58 fF and mu to 0.82, because most of the
+base capacitance belongs to Q1's own drops, Cx and Rb1, which lie far from
+the coil pins in today's drawing. Returning Q2's base bypass to Q1's emitter
+instead of vdd lowered S12 to -51 dB on the schematic but drove mu below 0 at
+20 GHz on the extracted core, where the bypass adds 22 fF of emitter
+capacitance. Raising the series build-out to 38 ohm gave mu 1.23 at ff_cold
+but cost 2.2 dB of gain, which s21_high at ss_hot does not have. The fix is
+the compact input block at the coil pins, and until it is drawn the benches
+keep the chip's vss on the bench ground.
+
+35. Compression stress read from the initial solution
+=====================================================
+
+The first level of the compression bench read Q2 at 2.47 V at ff_cold. The
+initial solution rings for about 0.1 ns when the transient starts. Each level
+is now read from the end of its ramp to the end of its step.
+
+36. The tank's crest is not bounded
+===================================
+
+At ff_cold and 2.1 V the tank swings symmetrically, about 1.1 V each way at
+-10 dBm, so Q2 reaches 2.05 V at the crest and the fixed MOS capacitors see
+3.1 V from gate to tank. Q2 rests near 1.0 V, and the crest at the input
+P1dB already adds 0.45 V, so a clamp has about 0.5 V to work in without
+pulling P1dB below -21.6 dBm. Two npn13G2 diodes from the tank to an ideal
+node 0.4 V below vdd held Q2 to 1.44 V at -10 dBm but sank 3 mA on average,
+which no node of the present bias can take. Moving Q2's base nearer vdd
+lowered Q2 by only 0.08 V. The stated maximum input is therefore -22 dBm,
+the highest step of the compression bench at which every HBT holds 1.5 V at
+every corner.
+
+37. A degenerated reference cannot set the mirror ratio
+=======================================================
+
+A reference of eight single-emitter instances sharing the 100 uA pin runs at
+an eighth of Q1's current density, and an emitter resistor would have to
+make up VT ln 8, about 54 mV. With the pin current fixed, Q1's current then
+goes as exp(I R / VT), about 1.9 times at ss_cold and 0.6 times at ff_hot,
+and 23% with the rppd sheet corner alone. The reference instances therefore
+run at Q1's current density, fed by an on-chip multiple of the pin current.
