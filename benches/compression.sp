@@ -129,6 +129,10 @@ Xh     rfinh rfouth bandh irefh chiph 0 0  lna
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* At ss_cold and 1.9 V the solver stalled at the last step with Q2 deep in
+* saturation and the reference's emitter node singular. A teraohm from every
+* node to ground removes the singular matrix and changes no figure.
+.option rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 
 .save v(envelope) v(rfoutl) v(rfouth) v(chipl) v(chiph)

@@ -116,6 +116,8 @@ Cpace  pace 0  1p
 +     v(irefb) v(irefc) v(irefd)
 +     v(xa.xcore.bline) v(xb.xcore.bline) v(xc.xcore.bline) v(xd.xcore.bline)
 +     v(xa.xcore.hdrain) v(xb.xcore.hdrain) v(xc.xcore.hdrain) v(xd.xcore.hdrain)
++     v(xa.xcore.mdrain) v(xb.xcore.mdrain) v(xc.xcore.mdrain) v(xd.xcore.mdrain)
++     v(xa.xcore.smm) v(xb.xcore.smm) v(xc.xcore.smm) v(xd.xcore.smm)
 
 .control
 set num_threads=1
@@ -208,6 +210,22 @@ let helper_vds = vecmax(by_vds)
 let helper_vgd = vecmax(by_vgd)
 
 * ----------------------------------------------------------------------------
+* Reference multiplier, Vds and Vgd magnitudes, every copy, whole run
+* ----------------------------------------------------------------------------
+* The drain clamp's two devices share the drain-to-iref voltage, so the
+* units' Vgd bounds theirs as well.
+foreach copy a b c d
+  let vds = abs(v(x{$copy}.xcore.mdrain) - v(x{$copy}.xcore.smm))
+  let vgd = abs(v(iref{$copy}) - v(x{$copy}.xcore.mdrain))
+  meas tran multiplier_vds_{$copy} max vds
+  meas tran multiplier_vgd_{$copy} max vgd
+end
+compose by_vds values $&multiplier_vds_a $&multiplier_vds_b $&multiplier_vds_c $&multiplier_vds_d
+compose by_vgd values $&multiplier_vgd_a $&multiplier_vgd_b $&multiplier_vgd_c $&multiplier_vgd_d
+let multiplier_vds = vecmax(by_vds)
+let multiplier_vgd = vecmax(by_vgd)
+
+* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 echo "gain_db = $&gain"
@@ -227,5 +245,7 @@ echo "vce_c_max_v = $&vce_c"
 echo "vce_d_max_v = $&vce_d"
 echo "helper_vds_max_v = $&helper_vds"
 echo "helper_vgd_max_v = $&helper_vgd"
+echo "multiplier_vds_max_v = $&multiplier_vds"
+echo "multiplier_vgd_max_v = $&multiplier_vgd"
 .endc
 .end

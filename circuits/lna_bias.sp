@@ -2,7 +2,7 @@
 * lna_bias.sp  beta-helper mirror for Q1 and Q4
 * ============================================================================
 
-.subckt lna_bias iref bline rcol remit hdrain vdd vss
+.subckt lna_bias iref bline rcol remit hdrain mdrain smm vdd vss
 
 * ----------------------------------------------------------------------------
 * Pin current times seven
@@ -38,16 +38,15 @@ Xrsc  smm rcol vss  rppd w=1u l=5.5u
 Xrsd  smm rcol vss  rppd w=1u l=5.5u
 Xrse  smm rcol vss  rppd w=1u l=5.5u
 Xrsf  smm rcol vss  rppd w=1u l=5.5u
-Xrmd  vdd mdrain vss  rppd w=2u l=5.2u          ; 0.7 kohm, holds the units' Vds below 1.2 V
+Xrmd  vdd mdrain vss  rppd w=2u l=8u            ; 1.15 kohm, sets the units' drain below iref
 
 * Before the keep-alive has charged iref, the units are off and Xrmd would
-* pull their drains to vdd. The clamp holds the drains within two thresholds
-* of iref and carries the pin's share of the bias while the reference is off.
-* Q1 and Q4 then stay at or below 1.27 V (ss_hot, 2.1 V). With the reference
-* on, Xrmd's drop keeps the clamp off.
-Xmda  mdrain mdrain mclamp vss  sg13_lv_nmos w=8u l=0.3u ng=4  ; drain clamp, two thresholds
-+     as=2.72p ad=1.52p ps=18.7u pd=9.5u
-Xmdb  mclamp mclamp iref vss  sg13_lv_nmos w=8u l=0.3u ng=4
+* pull their drains to vdd. The clamp holds the drains within one threshold
+* of iref, so the units stay below 1.2 V during power-up (1.04 V at ss_cold,
+* 2.1 V). With the reference on, Xrmd's drop puts the drains below iref and
+* the clamp is off. Two clamp devices in series let the units see 1.6 V at
+* power-up.
+Xmda  mdrain mdrain iref vss  sg13_lv_nmos w=8u l=0.3u ng=4  ; drain clamp, one threshold
 +     as=2.72p ad=1.52p ps=18.7u pd=9.5u
 
 * ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ Xcin  rfin lbin  cap_cmim w=40u l=40u           ; 2.4 pF input block
 Xcas  base emit tank cas bline vdd vss  lna_cascode
 Xvar  tank band gate vss  lna_varactor
 Xfol  tank rfout fout sink bline vdd vss  lna_follower
-Xbia  iref bline rcol remit hdrain vdd vss  lna_bias
+Xbia  iref bline rcol remit hdrain mdrain smm vdd vss  lna_bias
 
 * ----------------------------------------------------------------------------
 * Supply bypass against the bond wire

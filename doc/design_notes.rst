@@ -375,3 +375,34 @@ make up VT ln 8, about 54 mV. With the pin current fixed, Q1's current then
 goes as exp(I R / VT), about 1.9 times at ss_cold and 0.6 times at ff_hot,
 and 23% with the rppd sheet corner alone. The reference instances therefore
 run at Q1's current density, fed by an on-chip multiple of the pin current.
+
+38. Multiplier ratio against its drain voltage
+==============================================
+
+The reference's sg13_lv_nmos multiplier copied the pin current ten percent
+short at ss_cold. Even at l = 2 um its output conductance moved the copy by
+about 3% per 0.1 V, and the units' Vds fell 0.1 V below that of the pin
+device. The sources of the pin device and the units now return to rcol
+through equal rppd segments that drop 0.15 V, which holds the ratio within
+about 2% over the corners.
+
+39. Multiplier units beyond the substrate tie's reach
+=====================================================
+
+The multiplier was first one device of 24 fingers, 57 um long, and the own
+LU.b check found its middle more than 20 um from a substrate tie. It is now
+six units of the pin device's own size, each placed beside a tie, with the
+same total width.
+
+40. Multiplier overstressed at power-up
+=======================================
+
+With two diode-connected devices in series from the units' drain to iref,
+the units saw up to 1.64 V from drain to source and from gate to drain at
+power-up (ss_cold, 2.1 V), before the keep-alive had charged iref. A single
+clamp device had first been tried and conducted at ff_hot with the
+reference on, where it added its current to the pin's and Q1 ran at
+4.96 mA. The drain resistor is now 1.15 kohm, so the units' drain rests
+below iref and one clamp device stays off with the reference on, and the
+units stay at 1.04 V at most during power-up. Their Vds and Vgd are own rows
+of the tran bench.
