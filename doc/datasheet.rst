@@ -37,6 +37,7 @@ band      input      band select, static: 0 V lower band, VDD upper band
 iref      input      100 uA reference current, sourced from VDD
 vdd       supply     1.9 to 2.1 V
 vss       supply     ground
+vsse      ground     return of the emitter coil Le, its own bond
 ========  =========  ====================================================
 
 The coils sit outside ``lna_core`` at its pins lbin, base, emit and tank.
@@ -73,30 +74,27 @@ tran bench with its tones on.
 .. include:: corner_tables.rst
 
 With 20 fixed-seed mismatch samples at tt, S21 in the lower band is at least
-16.5 dB, in the upper band at least 14.6 dB, and the supply power is 20.9 to
-25.3 mW against the specification's 26 mW. The kit gives every npn13G2
-instance its own 10% area spread, so the single-emitter reference sets most
-of that spread.
+16.6 dB, in the upper band at least 14.6 dB, and the supply power is 20.6 to
+23.4 mW against the specification's 26 mW (``signoff run signoff/lna.toml``,
+extracted core). The kit gives every npn13G2 instance its own 10% area
+spread, so the reference is built from eight instances (3.5%). With the
+reference's area at -3 sigma of that spread, emulated by the reference
+current over 0.894, the supply power at tt is given in
+doc/records/reference_area.txt (``make reference-record``).
+
+The stated maximum input is -22 dBm in either setting, the highest step of
+the compression bench at which no HBT passes 1.5 V collector to emitter at
+2.1 V at any corner (1.39 V at most, ff_cold) and the MOS capacitors see at
+most 2.52 V from gate to tank against the kit's 3.0 V. Above it the tank's
+crest is not bounded: at ff_cold Q2 reaches 1.53 V at -19 dBm and 2.05 V at
+-10 dBm.
 
 The corners of the specification move MOS and passive capacitance together.
 The short benches were also run at six crossings of the corner ranges (ff
 MOS with wcs passives and HBT, ss MOS with bcs, at both ends of supply and
-temperature) with ``records/crossings.toml``. The worst figures over the six
-crossings are given in the following table, and the design review lists
-each crossing.
-
-=====================================  ===============  ===========================
-Figure                                 Worst            Crossing
-=====================================  ===============  ===========================
-S21 at 5.25 GHz, lower over upper      3.34 dB          ff MOS, wcs, 2.1 V, -20 C
-S21 at 5.75 GHz, upper over lower      3.42 dB          ss MOS, bcs, 1.9 V, 85 C
-S21 in band, lower setting             14.3 dB          ff MOS, wcs, 2.1 V, 85 C
-S21 in band, upper setting             14.0 dB          ss MOS, bcs, 1.9 V, 85 C
-S11 in band                            -9.6 dB          ss MOS, bcs, 1.9 V, -20 C
-mu                                     1.17             ff MOS, wcs, 2.1 V
-Noise figure                           3.76 dB          ff MOS, wcs, 2.1 V, 85 C
-Mirror overshoot                       19.9%            ss MOS, bcs, 1.9 V, -20 C
-=====================================  ===============  ===========================
+temperature) with ``records/crossings.toml`` (``make crossings``). signoff's
+row lines of that run are kept in doc/records/crossings.txt. Every row is
+met there, the selectivity with at least 3.3 dB.
 
 5. Circuit
 ==========
@@ -107,7 +105,9 @@ Mirror overshoot                       19.9%            ss MOS, bcs, 1.9 V, -20 
 Q1 is eight npn13G2 devices of five emitters, 40 emitters at about 0.1 mA
 each, and Q2 is one device of four emitters. A 0.49 pF cap_cmim between Q1's
 base and emitter lowers the input Q, so that one match covers both bands. The
-coils are Lb = 0.95 nH, Le = 0.35 nH and Ld = 0.72 nH. Q2's base sits 80 mV
+coils are Lb = 0.95 nH, Le = 0.35 nH and Ld = 0.72 nH, each with Q = 10 at
+5.5 GHz and a DC resistance of its own (0.1, 0.05 and 0.1 ohm). Le returns
+through its own pin vsse. Q2's base sits 80 mV
 below VDD (2 kohm from VDD, 50 kohm to vss) and is returned to VDD by
 0.94 pF. More headroom would raise Q2's Vce at the tank's crest past 1.5 V
 under a -21 dBm tone. A 14 kohm bleed from Q1's collector keeps Q2
@@ -139,35 +139,39 @@ tank's crest. Its emitter drives rfout through 19 ohm and 3 pF, and a bleed
 at rfout keeps the port resistive at low frequency. Q4 is thirteen devices of
 five emitters, 65 times the reference, with 20 ohm in its collector, a
 3.7 pF cap_cmim that holds its base still at RF, and a 14 kohm bleed on Q3's
-emitter. The sink's 6.9 mA sets the output 1-dB point.
+emitter. The sink's 6.4 mA at tt sets the output 1-dB point.
 
 5.4 Bias
 --------
 
-The currents of the bias mirror are given in the following table.
+The currents of the bias mirror are given in the following table, from the
+bias and tran benches at tt on the extracted core.
 
 =======================  ==========  ===================================
 Branch                   Emitters    Current at tt
 =======================  ==========  ===================================
-Reference                1           0.1 mA
+Reference                8 x 1       0.7 mA
 Q1                       40          3.8 mA
-Q4                       65          6.9 mA
+Q4                       65          6.3 mA
 Helper and base line     ---         0.1 mA
 Bleeds and Q3's shift    ---         0.3 mA
 =======================  ==========  ===================================
 
-Every base has an rppd ballast scaled inversely with its transistor's current
-(2.5 kohm for Q1, 101 kohm for the reference, 1.56 kohm for Q4), so the
-ratio holds at any beta. A 0.94 pF cap_cmim across the reference's ballast
-makes its base follow the base line in spite of the drawn wiring on it. Q1's
-emitter returns through the 1.2 ohm of Le and Q4's directly to vss, so the
-reference's emitter resistor of 20 ohm splits the resulting error between
-the two. An sg13_lv_nmos source follower supplies the base currents. Its
-7.8 kohm drain resistor and an 8.2 kohm bleed from the base line hold its Vds
-below 1.2 V with the reference on or off, and a diode-connected sg13_lv_nmos
-from its drain to iref holds it there during power-up, before iref has
-charged. A 0.59 Mohm keep-alive from VDD into iref and 15 pF at iref complete
-the loop.
+The reference is eight npn13G2 instances of one emitter at Q1's current
+density, so the ratios are set by emitter count at every temperature and
+resistor corner, and the kit's per-instance area spread averages to 3.5%.
+Its 0.7 mA comes from an sg13_lv_nmos multiplier of the 100 uA pin: a
+diode-connected device carries the pin current and six equal units copy it
+from VDD through 1.15 kohm, with their sources returned to the reference's
+collector through equal rppd segments that drop 0.15 V. One diode-connected
+device from the units' drain to iref holds them below 1.2 V during
+power-up. Every base has an rppd ballast scaled inversely with its
+transistor's current (2.5 kohm for Q1, 12.8 kohm for the reference,
+1.56 kohm for Q4), so the ratio holds at any beta. The reference's emitter
+resistor of 3.3 ohm centres Q1 on the 0.05 ohm of Le. An sg13_lv_nmos
+source follower supplies the base currents, with its drain resistor, bleed
+and drain clamp as before, and a 0.59 Mohm keep-alive from VDD into iref and
+15 pF at iref complete the loop.
 
 5.5 Supply bypass
 -----------------
@@ -202,12 +206,23 @@ model        command bench measure/model.py: the sp deck and the
              fit, and the compiled model's AC and two-tone runs
              (benches/model_ac.sp, benches/model_twotone.sp): IIP3, peak-gain
              error, fitted parameters, input and output P1dB
+compression  the compression deck at 2.1 V: every HBT's largest Vce and the
+             MOS capacitors' largest gate-to-tank voltage at each level,
+             rows at the stated maximum input (measure/compression.py)
 varactor     admittance of the switched capacitor block at 5.5 GHz, with the
              well junction (schematic)
 ===========  ================================================================
 
-Two benches run outside CI. ``make crossings`` runs the short benches at
-the crossings above, and ``make twotone-record`` runs benches/twotone.sp, a
+The chip's vss is on the bench ground in every bench. With the bench part
+bench_ground (0.3 nH and 0.1 ohm of down-bonds) in the sp bench, mu falls to
+0.70 at ff_cold on today's drawing (``make ground-record``,
+doc/records/ground_path.txt), so that ground path waits for the input block
+to be redrawn at the coil pins. Records run outside CI are kept in
+doc/records with their commit: ``make merge-record`` (the merged MOS
+capacitor fingers against the unmerged ones), ``make coil-record`` (Q1's
+current against Le's DC resistance), ``make reference-record`` and ``make
+ground-record``. ``make crossings`` runs the short benches at the crossings
+above, and ``make twotone-record`` runs benches/twotone.sp, a
 two-tone transient of the transistors at tt (records/twotone.toml).
 
 7. Behavioural model
@@ -297,7 +312,10 @@ not extract. doc/plots/layout.png shows the core.
 =========
 
 Every row of the specification is built and judged. signoff/pending holds
-only three limitations of signoff, each with what stands in for it. The
+three limitations of signoff, each with what stands in for it, and two open
+items of the project's own: the stated maximum input of -22 dBm falls short
+of the -10 dBm aimed at, and the benches do not yet feed the chip's vss
+through its down-bonds. The
 planted faults are given in the following table, and each must be caught by
 its row or check in ``signoff run``.
 

@@ -7,8 +7,9 @@ a second reading of the plan followed. The first-cut circuit was then
 reviewed by reading every netlist and bench and by independent runs. Each
 finding below gives the failing case as it was found, its severity, the fix
 now in the design and the run that covers it. Cases R1 to R8 come from the
-first review of the plan, cases S1 to S3 from the second, and cases C9 to
-C14 from the review of the first cut. Results of R1 to S3 are from the first
+first review of the plan, cases S1 to S3 from the second, cases C9 to
+C14 from the review of the first cut, and cases D15 to D24 from the review
+of the drawn core. Results of R1 to S3 are from the first
 cut on the schematic. Results of C9 to C14 are from ``signoff sim`` on the
 extracted core (``records/crossings.toml`` for the crossings) unless a row
 says schematic. The five corners' figures are from the sign-off run of CI.
@@ -189,6 +190,64 @@ The findings and their coverage are given in the following table.
        (25 ohm).
      - LVS of the drawn core (signoff run signoff/lna_core.toml).
 
+   * - D15
+     - Every bench grounded the chip ideally and Le returned through the
+       common vss. With 0.1 nH from vss to the bench ground s21_high fell
+       to 11.95 dB at ss_hot.
+     - high
+     - Le returns through its own pin vsse on lna. The bench part
+       bench_ground (0.3 nH, 0.1 ohm) feeds the chip's vss. With it in the
+       sp bench mu falls to 0.70 at ff_cold near 6.1 GHz, because the
+       output current's return moves the chip's vss and the input nets
+       carry 63 fF to vss in today's drawing (note 34). The benches keep
+       vss on the bench ground until the input block is redrawn at the
+       coil pins. Open.
+     - make ground-record (doc/records/ground_path.txt), sp at tt, ss_hot,
+       ff_cold and ff_hot on the extracted core.
+   * - D20
+     - The reference was one npn13G2 instance, whose own 10% area spread
+       set the supply current: 26 mW was passed at about -1.4 sigma.
+     - high
+     - Eight single-emitter reference instances at Q1's current density,
+       fed by an sg13_lv_nmos multiplier (pin device and six units, 0.7 mA
+       in all) with a one-device drain clamp and a 1.15 kohm drain
+       resistor (notes 37 to 40). The units' Vds and Vgd are own rows.
+     - power_mismatch, 20 samples at tt: at most 23.4 mW. tran at tt with
+       the reference current over 0.894 (make reference-record, -3 sigma
+       of eight instances). multiplier_vds and multiplier_vgd at 2.1 V:
+       at most 1.06 V and 0.93 V (signoff run signoff/lna.toml).
+   * - D21
+     - The coil model's series resistance was its whole RF loss, so Le had
+       1.21 ohm at DC and the reference's 20 ohm emitter resistor centred
+       Q1 on it.
+     - medium
+     - The loss resistor is shunted by an inductor of ten times its
+       reactance at 5.5 GHz, with the coil's own DC resistance in series
+       (Le 0.05 ohm, Lb and Ld 0.1 ohm). Q = 10 and L hold exactly at
+       5.5 GHz, and below it the Q is higher than a fixed resistor gives.
+       The reference's emitter resistor is 3.3 ohm.
+     - make coil-record (doc/records/coil_dc_resistance.txt): Q1's current
+       from the bias bench at tt with Le's DC resistance from 0 to 1.2 ohm.
+       mu at five corners at least 1.17.
+   * - D22
+     - Q2 reached 1.91 / 1.97 V and Q4 1.56 V at -10 dBm at ff_cold, and
+       no row read Vce above -21 dBm.
+     - high
+     - The compression bench reads every HBT's Vce and both MOS capacitor
+       gate voltages at each level in both settings, and is a bench of its
+       own with rows at the stated maximum input at 2.1 V. The tank's crest
+       is not bounded, so the stated maximum input is -22 dBm, the highest
+       step that holds. The aim of -10 dBm is open (note 36).
+     - vce_max_input at 2.1 V, five corners: at most 1.39 V (ff_cold).
+       mos_gate_max_input: at most 2.52 V against the kit's 3.0 V.
+   * - D24
+     - The crossings script judged signoff's figures against typed copies
+       of the limits.
+     - high
+     - The script, its copies and its tests were removed. make crossings
+       runs signoff sim with records/crossings.toml and keeps its row lines.
+     - doc/records/crossings.txt, with the commit it was run at.
+
 2. Recorded runs
 ================
 
@@ -225,89 +284,13 @@ the extracted core. They are given in the following table.
 3. Crossings of the corner ranges
 =================================
 
-The short benches were run on the extracted core at the six crossings that
-``records/crossings.toml`` defines, with ``signoff sim`` at each crossing
-(``make crossings`` runs the same benches one after another). The crossings
-are ff MOS with wcs resistors, capacitors and HBT at 2.1 V (85 C and -20 C),
-ss MOS with bcs at 1.9 V (-20 C and 85 C), ff with bcs at 1.9 V and 85 C, and
-ss with wcs at 2.1 V and -20 C. Their results are given in the following
-table. The varactor columns come from the varactor block's schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Peaks (GHz)
-     - select_low (dB)
-     - select_high (dB)
-     - S21 low / high (dB)
-     - S11 (dB)
-     - mu
-     - NF (dB)
-     - Q low / high
-     - Overshoot (%)
-   * - ff MOS, wcs, 2.1 V, 85 C
-     - 5.10 / 5.79
-     - 3.37
-     - 7.50
-     - 14.3 / 14.5
-     - -13.1
-     - 1.17
-     - 3.76
-     - 23.4 / 19.2
-     - 0.4
-   * - ff MOS, wcs, 2.1 V, -20 C
-     - 5.08 / 5.79
-     - 3.34
-     - 7.71
-     - 15.4 / 15.7
-     - -13.3
-     - 1.17
-     - 2.59
-     - 23.8 / 18.7
-     - 0.2
-   * - ss MOS, bcs, 1.9 V, -20 C
-     - 5.29 / 5.99
-     - 5.78
-     - 3.64
-     - 18.3 / 15.3
-     - -9.6
-     - 1.19
-     - 1.64
-     - 19.2 / 16.4
-     - 19.9
-   * - ss MOS, bcs, 1.9 V, 85 C
-     - 5.31 / 5.98
-     - 5.58
-     - 3.42
-     - 16.8 / 14.0
-     - -10.5
-     - 1.19
-     - 2.52
-     - 18.8 / 16.8
-     - 6.6
-   * - ff, bcs, 1.9 V, 85 C
-     - 5.16 / 5.84
-     - 4.33
-     - 6.71
-     - 16.5 / 15.5
-     - -10.3
-     - 1.19
-     - 2.69
-     - 22.1 / 18.6
-     - 3.2
-   * - ss, wcs, 2.1 V, -20 C
-     - 5.24 / 5.93
-     - 5.39
-     - 4.74
-     - 17.1 / 14.3
-     - -13.5
-     - 1.17
-     - 2.36
-     - 20.1 / 16.9
-     - 0.2
-
-Both select rows hold at every crossing, with at least 3.34 dB (select_low,
-ff MOS with wcs passives at -20 C) and 3.42 dB (select_high, ss MOS with bcs
-at 85 C). The first cut gave 2.62 and 2.48 dB there on the schematic. No row
-is missed at a crossing, so none is listed.
+The sp, noise, varactor, bias and tran benches were run on the extracted
+core at the six crossings that ``records/crossings.toml`` defines (ff MOS
+with wcs resistors, capacitors and HBT at 2.1 V, 85 C and -20 C; ss MOS with
+bcs at 1.9 V, -20 C and 85 C; ff with bcs at 1.9 V and 85 C; ss with wcs at
+2.1 V and -20 C). ``make crossings`` keeps signoff's own row lines in
+doc/records/crossings.txt, with the commit they were run at. Every row is
+met there. The closest are select_low at 3.31 dB (ff MOS, wcs, -20 C),
+select_high at 3.37 dB (ss MOS, bcs, 85 C) and the noise figure at 3.78 dB
+(ff MOS, wcs, 85 C). That crossing misses the stretch goal of 3.5 dB, which
+the specification sets at tt alone.
