@@ -63,7 +63,8 @@ Corners                          tt 2.0 V 27 C, ss_cold 1.9 V -20 C,
 =============================
 
 The following table gives each figure at each corner from
-``signoff run signoff/lna.toml`` (``make tables`` after the run). The Source
+``signoff run signoff/lna.toml`` on commit d727727, run outside CI
+(``make tables`` after the run). The Source
 column says whether a figure comes from the extracted core, from the
 varactor block's schematic or from the behavioural model. The band figures
 are the worst over the band, and the highest Vce and the helper's voltages
@@ -215,7 +216,7 @@ varactor     admittance of the switched capacitor block at 5.5 GHz, with the
 
 The chip's vss is on the bench ground in every bench. With the bench part
 bench_ground (0.3 nH and 0.1 ohm of down-bonds) in the sp bench, mu falls to
-0.70 at ff_cold on today's drawing (``make ground-record``,
+0.73 at ff_cold on today's drawing (``make ground-record``,
 doc/records/ground_path.txt), so that ground path waits for the input block
 to be redrawn at the coil pins. Records run outside CI are kept in
 doc/records with their commit: ``make merge-record`` (the merged MOS
@@ -274,30 +275,30 @@ cannot show.
 
 The core is drawn by layout/lna_core.py, one KLayout script that places the
 kit's PCells (npn13G2, pmosHV, nmos, rppd, cmim, ptap1) and wires them
-(``make gds``). It measures 488.8 by 491.5 um. The devices sit in five bands,
+(``make gds``). It measures 491.3 by 501.5 um. The devices sit in five bands,
 from the bottom: the large capacitors, the resistors and the helper, the
 matching row, the varactor with the cascode and follower, and the supply
 bypass. Between two bands each net has one Metal3 track, and Metal4 trunks
 join a net's tracks. The coil pins (lbin, base, emit, tank) are on the left
 edge, and rfout and band on the right.
 
-The matching row holds Q1's eight devices, the reference and Q4's thirteen
-devices with one orientation, a shorted npn13G2 dummy at each end and a
+The matching row holds Q1's eight devices, the reference's eight and Q4's
+thirteen devices with one orientation, a shorted npn13G2 dummy at each end and a
 substrate tie after every second device. Q1 sits at the input end, and the
 base ballasts of the reference, Q1 and Q4 lie side by side. The varactor's
 234 fingers fill one merged NWell at the tank pin.
 
-The wiring capacitance of the main nets, from Magic's extraction (total to
-every other net), is given in the following table.
+The wiring capacitance of the main nets, from Magic's extraction of commit
+d727727 (total to every other net), is given in the following table.
 
 ==========  ========  ==================================================
 Net         fF        Note
 ==========  ========  ==================================================
 tank        102.6     of which about 75 fF are the fingers' own fringe
-base        59.1      Q1's row is about 160 um long
-emit        66.2      with 17.5 fF to base, beside Cx
+base        60.4      Q1's row is about 160 um long
+emit        67.0      with 17.6 fF to base, beside Cx
 cas         39.7
-rfout       44.1
+rfout       44.4
 ==========  ========  ==================================================
 
 The drawn core passes the kit's DRC with no violation and matches its

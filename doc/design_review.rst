@@ -197,13 +197,15 @@ The findings and their coverage are given in the following table.
      - high
      - Le returns through its own pin vsse on lna. The bench part
        bench_ground (0.3 nH, 0.1 ohm) feeds the chip's vss. With it in the
-       sp bench mu falls to 0.70 at ff_cold near 6.1 GHz, because the
+       sp bench mu falls to 0.73 at ff_cold near 6.1 GHz, because the
        output current's return moves the chip's vss and the input nets
        carry 63 fF to vss in today's drawing (note 34). The benches keep
        vss on the bench ground until the input block is redrawn at the
        coil pins. Open.
      - make ground-record (doc/records/ground_path.txt), sp at tt, ss_hot,
-       ff_cold and ff_hot on the extracted core.
+       ff_cold and ff_hot on the extracted core: Le on the common vss with
+       0.1 nH gives s21_high 11.66 dB at ss_hot; Le on its own pin with
+       0.3 nH gives 12.46 dB there and mu 0.73 at ff_cold.
    * - D20
      - The reference was one npn13G2 instance, whose own 10% area spread
        set the supply current: 26 mW was passed at about -1.4 sigma.
@@ -291,6 +293,6 @@ bcs at 1.9 V, -20 C and 85 C; ff with bcs at 1.9 V and 85 C; ss with wcs at
 2.1 V and -20 C). ``make crossings`` keeps signoff's own row lines in
 doc/records/crossings.txt, with the commit they were run at. Every row is
 met there. The closest are select_low at 3.31 dB (ff MOS, wcs, -20 C),
-select_high at 3.37 dB (ss MOS, bcs, 85 C) and the noise figure at 3.78 dB
+select_high at 3.37 dB (ss MOS, bcs, 85 C) and the noise figure at 3.80 dB
 (ff MOS, wcs, 85 C). That crossing misses the stretch goal of 3.5 dB, which
 the specification sets at tt alone.

@@ -38,31 +38,36 @@ on its extraction.
 ## Results
 
 The table gives the worst value over the five corners of the specification
-(tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/lna.toml`
-in CI, simulated on the extracted core with the lumped coils. The varactor's
-own figures (doc/datasheet.rst) come from its schematic.
+(tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/lna.toml`,
+run on commit d727727 outside CI, simulated on the extracted core with the
+lumped coils. That run and `signoff run signoff/lna_core.toml` on the same
+commit both ended in SIGNOFF PASS. The commits after it change only
+documents and records.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21, lower setting, 5.15 to 5.35 GHz | at least 12 dB | 15.4 dB | ss_hot | sp bench, extracted |
-| S21, upper setting, 5.47 to 5.825 GHz | at least 12 dB | 12.8 dB | ss_hot | sp bench, extracted |
-| S11, both settings, 5.15 to 5.825 GHz | at most -6 dB | -9.2 dB | ff_cold | sp bench, extracted |
+| S21, lower setting, 5.15 to 5.35 GHz | at least 12 dB | 15.2 dB | ss_hot | sp bench, extracted |
+| S21, upper setting, 5.47 to 5.825 GHz | at least 12 dB | 12.5 dB | ss_hot | sp bench, extracted |
+| S11, both settings, 5.15 to 5.825 GHz | at most -6 dB | -8.9 dB | ff_cold | sp bench, extracted |
 | S21 at 5.25 GHz, lower over upper setting | at least 3 dB | 4.3 dB | ff_cold | sp bench, extracted |
-| S21 at 5.75 GHz, upper over lower setting | at least 3 dB | 4.4 dB | ss_hot | sp bench, extracted |
+| S21 at 5.75 GHz, upper over lower setting | at least 3 dB | 4.3 dB | ss_hot | sp bench, extracted |
 | Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.17 | ss_cold | sp bench, extracted |
-| Noise figure, 5.15 to 5.825 GHz | at most 4.0 dB | 3.49 dB | ss_hot | noise bench, extracted |
-| Noise figure at tt (stretch) | at most 3.5 dB | 2.47 dB | tt | noise bench, extracted |
-| Tone gain from power-up, both settings | at least 12 dB | 15.4 dB | ss_hot | tran bench, extracted |
-| Supply power at 2.0 V, 27 C, tt | at most 26 mW | 22.7 mW | tt | tran bench, extracted |
-| Supply power, 20 mismatch samples | at most 26 mW | 25.3 mW | tt | tran bench, extracted |
-| S21 with 20 mismatch samples, lower / upper band | at least 12 dB | 16.5 / 14.6 dB | tt | sp bench, extracted |
-| Highest HBT Vce at 2.1 V from power-up | at most 1.5 V | 1.43 V | ff_cold | tran bench, extracted |
-| Mirror overshoot on a reference step | at most 20% | 15.3% | ff_cold | bias bench, extracted |
-| Input P1dB, 5.3 and 5.7 GHz (own rows) | at least -21.6 dBm | -20.3 dBm | ff_cold | model bench, extracted |
-| Q1 and Q4 Vce with the reference off, 2.1 V (own rows) | at most 1.5 V | 1.30 V | ss_hot | bias bench, extracted |
-| Helper Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 1.04 / 0.68 V | ss_cold | tran bench, extracted |
-| VDD - V(iref) (own row) | at least 0.3 V | 0.45 V | ss_cold | bias bench, extracted |
-| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | -8.96 dBm | ff_cold | model bench, model fitted to the extracted core |
+| Noise figure, 5.15 to 5.825 GHz | at most 4.0 dB | 3.57 dB | ss_hot | noise bench, extracted |
+| Noise figure at tt (stretch) | at most 3.5 dB | 2.37 dB | tt | noise bench, extracted |
+| Tone gain from power-up, both settings | at least 12 dB | 15.2 dB | ss_hot | tran bench, extracted |
+| Supply power at 2.0 V, 27 C, tt | at most 26 mW | 22.4 mW | tt | tran bench, extracted |
+| Supply power, 20 mismatch samples | at most 26 mW | 23.4 mW | tt | tran bench, extracted |
+| S21 with 20 mismatch samples, lower / upper band | at least 12 dB | 16.6 / 14.6 dB | tt | sp bench, extracted |
+| Highest HBT Vce at 2.1 V from power-up | at most 1.5 V | 1.45 V | ff_cold | tran bench, extracted |
+| Mirror overshoot on a reference step | at most 20% | 5.3% | ff_cold | bias bench, extracted |
+| Input P1dB, 5.3 and 5.7 GHz (own rows) | at least -21.6 dBm | -20.9 dBm | ff_cold | model bench, extracted |
+| HBT Vce at the stated maximum input of -22 dBm, 2.1 V (own row) | at most 1.5 V | 1.39 V | ff_cold | compression bench, extracted |
+| MOS capacitor gate to tank at -22 dBm, 2.1 V (own row) | at most 3.0 V | 2.52 V | ff_cold | compression bench, extracted |
+| Q1 and Q4 Vce with the reference off, 2.1 V (own rows) | at most 1.5 V | 1.21 V | ff_hot | bias bench, extracted |
+| Helper Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 1.03 / 0.68 V | ss_cold | tran bench, extracted |
+| Multiplier Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 1.06 / 0.93 V | ss_cold, ss_hot | tran bench, extracted |
+| VDD - V(iref) (own row) | at least 0.3 V | 0.46 V | ss_cold | bias bench, extracted |
+| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | -9.39 dBm | ff_cold | model bench, model fitted to the extracted core |
 | Model against transistors, peak gain in each band | within 1 dB | 0.015 dB | tt | model bench, model and extracted core |
 
 The behavioural model (model/lna.va, Verilog-A compiled by OpenVAF) is fitted
@@ -71,7 +76,7 @@ with g1, g3 and the tank fitted for each setting. A transistor two-tone run at
 tt (`make twotone-record`) gives an IIP3 within 0.4 dB of the model's.
 
 The drawn core (signoff/lna_core.toml) passes the kit's DRC and LVS, and its
-tone gain from power-up is at least 15.4 dB at its three corners (SIGNOFF PASS). The
+tone gain from power-up is at least 15.2 dB at its three corners (SIGNOFF PASS). The
 datasheet (doc/datasheet.rst) gives every figure at every corner, and
 doc/plots holds S21, S11, the noise figure and the compression curve at tt
 and the layout. The design has no logic, because the band pin is static, so
@@ -132,5 +137,5 @@ fingers merged), and the nets that the benches probe are ports of their
 blocks. It also holds two open items of the project's own. The stated
 maximum input is -22 dBm, short of the -10 dBm aimed at, because the tank's
 crest is not bounded. The benches keep the chip's vss on the bench ground,
-because with its down-bonds (0.3 nH) mu falls to 0.70 at ff_cold on
+because with its down-bonds (0.3 nH) mu falls to 0.73 at ff_cold on
 today's drawing of the input.
