@@ -69,8 +69,8 @@ Xrer  remit vss vss  rppd w=50u l=0.5u           ; 3.3 ohm
 
 * Q1's emitter returns through Le (0.05 ohm at DC) to its own pin, while the
 * reference and Q4 return to vss. Xrer and the multiplier ratio centre Q1 on
-* 3.92 mA and Q4 on 6.35 mA at tt, within 3.72 to 4.15 mA and 6.03 to
-* 6.69 mA over the five corners.
+* 3.84 mA and Q4 on 6.23 mA at tt, within 3.64 to 4.21 mA and 5.91 to
+* 6.76 mA over the five corners.
 
 * ----------------------------------------------------------------------------
 * Beta helper

@@ -23,10 +23,10 @@ Xcout ocap rfout  cap_cmim w=45u l=45u          ; 3 pF
 Xrbl  rfout vss vss  rppd w=0.5u l=1u           ; bleed
 
 * sink, 13 x 5 emitters, 65/8 of the reference
-* At 65 emitters the supply takes 25.4 mW with the reference 3 sigma small
-* (22.9 mW typical), and the upper setting's input 1-dB point is -20.85 dBm
-* at ff_cold. At 60 emitters the power fell to 24.3 mW and that point to
-* -21.24 dBm.
+* At 65 emitters the supply takes 24.9 mW with the reference 3 sigma small
+* (22.4 mW typical), and the upper setting's input 1-dB point is -20.93 dBm
+* at ff_cold. At 60 emitters, with the earlier drain clamp of the reference
+* multiplier, the power fell by 1.1 mW and that point to -21.24 dBm.
 Xrc4  fout sink vss  rppd w=10u l=0.5u          ; drops 0.12 V, so Q4 stays below 1.5 V
 Xq4a  sink sbase vss vss  npn13G2 Nx=5
 Xq4b  sink sbase vss vss  npn13G2 Nx=5
@@ -47,7 +47,7 @@ Xcb4  sbase vss  cap_cmim w=50u l=50u           ; 3.7 pF, holds Q4's base still 
 * With a small Cb4, the follower swing reaches Q4's base through its
 * collector-base capacitance, and Q4's transconductance turns it into RF
 * current. At 0.15 pF that branch drew more RF current than the 50 ohm load,
-* and Q3 cut off near -7 dBm of output. The sink's 6.35 mA (tt) then sets
+* and Q3 cut off near -7 dBm of output. The sink's 6.23 mA (tt) then sets
 * the output 1-dB point, with Q3 cutting off at the trough.
 
 * Q3 always carries the bleed, so Q4 stays below 1.5 V while it has no bias.

@@ -80,8 +80,8 @@ With 20 fixed-seed mismatch samples at tt, S21 in the lower band is at least
 extracted core). The kit gives every npn13G2 instance its own 10% area
 spread, so the reference is built from eight instances (3.5%). With the
 reference's area at -3 sigma of that spread, emulated by the reference
-current over 0.894, the supply power at tt is given in
-doc/records/reference_area.txt (``make reference-record``).
+current over 0.894, the supply power at tt is 24.86 mW
+(doc/records/reference_area.txt, ``make reference-record``).
 
 The stated maximum input is -22 dBm in either setting, the highest step of
 the compression bench at which no HBT passes 1.5 V collector to emitter at
@@ -140,7 +140,7 @@ tank's crest. Its emitter drives rfout through 19 ohm and 3 pF, and a bleed
 at rfout keeps the port resistive at low frequency. Q4 is thirteen devices of
 five emitters, 65 times the reference, with 20 ohm in its collector, a
 3.7 pF cap_cmim that holds its base still at RF, and a 14 kohm bleed on Q3's
-emitter. The sink's 6.4 mA at tt sets the output 1-dB point.
+emitter. The sink's 6.2 mA at tt sets the output 1-dB point.
 
 5.4 Bias
 --------
@@ -153,7 +153,7 @@ Branch                   Emitters    Current at tt
 =======================  ==========  ===================================
 Reference                8 x 1       0.7 mA
 Q1                       40          3.8 mA
-Q4                       65          6.3 mA
+Q4                       65          6.2 mA
 Helper and base line     ---         0.1 mA
 Bleeds and Q3's shift    ---         0.3 mA
 =======================  ==========  ===================================

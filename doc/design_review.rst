@@ -216,7 +216,7 @@ The findings and their coverage are given in the following table.
        resistor (notes 37 to 40). The units' Vds and Vgd are own rows.
      - power_mismatch, 20 samples at tt: at most 23.4 mW. tran at tt with
        the reference current over 0.894 (make reference-record, -3 sigma
-       of eight instances). multiplier_vds and multiplier_vgd at 2.1 V:
+       of eight instances): 24.86 mW. multiplier_vds and multiplier_vgd at 2.1 V:
        at most 1.06 V and 0.93 V (signoff run signoff/lna.toml).
    * - D21
      - The coil model's series resistance was its whole RF loss, so Le had
