@@ -59,6 +59,11 @@ def mos_device(line):
     return fields[0], fields[1:5], fields[5], parameters
 
 
+def merge_key(nets, model, parameters):
+    """Fingers with equal keys are one MOS capacitor."""
+    return (nets[0], nets[1], model.lower()) + tuple(parameters.get(item) for item in MERGE_KEY)
+
+
 def restored(text, merge=True):
     """The signed-off netlist, its MOS device count before merging, and the merged groups."""
     if not re.search(r"^\.subckt\s", text, re.MULTILINE | re.IGNORECASE):
@@ -89,13 +94,12 @@ def restored(text, merge=True):
     for entry in entries:
         if not isinstance(entry, tuple):
             continue
-        name, (drain, gate, source, body), model, parameters = entry
-        if not (merge and drain == source == body):
+        name, nets, model, parameters = entry
+        if not (merge and nets[0] == nets[2] == nets[3]):
             continue
         if any(key not in parameters for key in ("w", "l")):
             raise ExtractionError(f"{name}: a MOS capacitor without w and l")
-        key = (drain, gate, model.lower()) + tuple(parameters.get(item) for item in MERGE_KEY)
-        groups.setdefault(key, []).append(entry)
+        groups.setdefault(merge_key(nets, model, parameters), []).append(entry)
 
     lines, merged = [], []
     for entry in entries:
@@ -104,8 +108,7 @@ def restored(text, merge=True):
             continue
         name, nets, model, parameters = entry
         if merge and nets[0] == nets[2] == nets[3]:
-            key = (nets[0], nets[1], model.lower()) + tuple(parameters.get(item) for item in MERGE_KEY)
-            group = groups[key]
+            group = groups[merge_key(nets, model, parameters)]
             if group[0] is not entry:
                 continue
             if len(group) > 1:
