@@ -392,7 +392,9 @@ about 2% over the corners.
 The multiplier was first one device of 24 fingers, 57 um long, and the own
 LU.b check found its middle more than 20 um from a substrate tie. It is now
 six units of the pin device's own size, each placed beside a tie, with the
-same total width.
+same total width. The layout script's router also found no room for Q4's
+base drop until the multiplier's drain resistor moved one place along the
+row.
 
 40. Multiplier overstressed at power-up
 =======================================
@@ -406,3 +408,14 @@ reference on, where it added its current to the pin's and Q1 ran at
 below iref and one clamp device stays off with the reference on, and the
 units stay at 1.04 V at most during power-up. Their Vds and Vgd are own rows
 of the tran bench.
+
+41. Compression deck stalled at ss_cold
+=======================================
+
+After the multiplier's drain clamp changed, the compression deck inside the
+model bench stopped at ss_cold and 1.9 V with "timestep too small" at the
+-10 dBm step, Q2 deep in saturation and a singular matrix at the reference's
+emitter node, so the model and P1dB rows had no value there. A teraohm from
+every node to ground (``.option rshunt=1e12``) removes the singular matrix.
+Halving the largest time step also cured it at twice the run time, and
+running without KLU did not.
