@@ -160,7 +160,7 @@ merge-record: $(VENV)/.done model extract
 # The chip's ground through its down-bonds in the sp bench: Le on the common
 # vss with 0.1 nH, then Le on its own pin with 0.3 nH
 GROUNDED = sed -i -e 's/^Xsup  supply vdd  bench_supply/&\nXgnd  chipgnd 0  bench_ground/' \
-                  -e 's/^Xdut  rfin rfout band iref vdd 0 0  lna/Xdut  rfin rfout band iref vdd chipgnd 0  lna/'
+                  -e 's/^Xdut  rfin rfout band low_gain enable iref vdd 0 0  lna/Xdut  rfin rfout band low_gain enable iref vdd chipgnd 0  lna/'
 
 ground-record: $(VENV)/.done model extract
 	$(call record_copy,ground_common)

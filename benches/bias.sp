@@ -21,8 +21,10 @@ Rsrc   rfin   0     50
 Rload  rfout  0     50
 Vband  bsrc   0     0
 Rband  bsrc   band  1k
+Rgain  0      low_gain  1k
+Ren    supply enable    1k
 
-Xdut   rfin rfout band iref vdd 0 0  lna
+Xdut   rfin rfout band low_gain enable iref vdd 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy of Rc4 at the same corner, for Q4's current

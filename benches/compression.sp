@@ -110,10 +110,12 @@ Xsuph  supply chiph  bench_supply
 Isetl  isetl  0  100u
 Xirefl isetl  irefl  supply  bench_iref
 Rbandl 0      bandl  1k
+Rgainl 0      gainl  1k
+Renablel supply enablel 1k
 Btonel srcl   0      v = v(envelope)*sin(2*pi*flow*time)
 Rsrcl  srcl   rfinl  50
 Rloadl rfoutl 0      50
-Xl     rfinl rfoutl bandl irefl chipl 0 0  lna
+Xl     rfinl rfoutl bandl gainl enablel irefl chipl 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Upper setting at 5.7 GHz
@@ -121,10 +123,12 @@ Xl     rfinl rfoutl bandl irefl chipl 0 0  lna
 Iseth  iseth  0  100u
 Xirefh iseth  irefh  supply  bench_iref
 Rbandh supply bandh  1k
+Rgainh 0      gainh  1k
+Renableh supply enableh 1k
 Btoneh srch   0      v = v(envelope)*sin(2*pi*fhigh*time)
 Rsrch  srch   rfinh  50
 Rloadh rfouth 0      50
-Xh     rfinh rfouth bandh irefh chiph 0 0  lna
+Xh     rfinh rfouth bandh gainh enableh irefh chiph 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -6,7 +6,7 @@
 .include ../circuits/lna.sp
 .include fixture.sp
 
-.param band_high=0 load_noisy=0
+.param band_high=0 low_gain=0 load_noisy=0
 
 * supply and reference
 Vdd   supply 0 {vdd}
@@ -14,9 +14,13 @@ Xsup  supply vdd  bench_supply
 Iset  iset 0 100u
 Xiref iset iref vdd  bench_iref
 
-* band pin through 1 kohm
+* band and mode pins through 1 kohm
 Vband bsrc 0 {band_high*vdd}
 Rband bsrc band 1k
+Vgain gsrc 0 {low_gain*vdd}
+Rgain gsrc low_gain 1k
+Ven   esrc 0 {vdd}
+Ren   esrc enable 1k
 
 * source at 290 K, load noiseless
 * ngspice 45 sets a resistor's noise 27.15 K above its instance temp, so
@@ -25,7 +29,7 @@ Vsrc  src 0 dc 0 ac 1
 Rsrc  src rfin 50 temp=-10.15
 Rload rfout 0 50 noisy={load_noisy}
 
-Xdut  rfin rfout band iref vdd 0 0  lna
+Xdut  rfin rfout band low_gain enable iref vdd 0 0  lna
 
 .control
 set num_threads=1

@@ -56,10 +56,12 @@ Iseta  iseta  0  pwl(0 0 {tref} 0 {tref+tedge} {100u*iref_scale})
 Xirefa iseta  mirra  supply  bench_iref
 Vira   mirra  irefa  0
 Rbanda 0      banda  1k
+Rgaina 0      gaina  1k
+Renablea vdda enablea 1k
 Vtonea srca   0      sin(0 {vsmall} {flow} {tone})
 Rsrca  srca   rfina  50
 Rloada rfouta 0      50
-Xa     rfina rfouta banda irefa chipa 0 0  lna
+Xa     rfina rfouta banda gaina enablea irefa chipa 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy B, upper setting, -30 dBm at 5.75 GHz
@@ -67,10 +69,12 @@ Xa     rfina rfouta banda irefa chipa 0 0  lna
 Isetb  isetb  0  pwl(0 0 {tref} 0 {tref+tedge} {100u*iref_scale})
 Xirefb isetb  irefb  supply  bench_iref
 Rbandb vddb   bandb  1k
+Rgainb 0      gainb  1k
+Renableb vddb enableb 1k
 Vtoneb srcb   0      sin(0 {vsmall} {fhigh} {tone})
 Rsrcb  srcb   rfinb  50
 Rloadb rfoutb 0      50
-Xb     rfinb rfoutb bandb irefb chipb 0 0  lna
+Xb     rfinb rfoutb bandb gainb enableb irefb chipb 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy C, upper setting, -21 dBm at 5.75 GHz
@@ -78,10 +82,12 @@ Xb     rfinb rfoutb bandb irefb chipb 0 0  lna
 Isetc  isetc  0  pwl(0 0 {tref} 0 {tref+tedge} {100u*iref_scale})
 Xirefc isetc  irefc  supply  bench_iref
 Rbandc vddc   bandc  1k
+Rgainc 0      gainc  1k
+Renablec vddc enablec 1k
 Vtonec srcc   0      sin(0 {vlarge} {fhigh} {tone})
 Rsrcc  srcc   rfinc  50
 Rloadc rfoutc 0      50
-Xc     rfinc rfoutc bandc irefc chipc 0 0  lna
+Xc     rfinc rfoutc bandc gainc enablec irefc chipc 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copy D, lower setting, reference off for the whole run
@@ -89,9 +95,11 @@ Xc     rfinc rfoutc bandc irefc chipc 0 0  lna
 Isetd  isetd  0  0
 Xirefd isetd  irefd  supply  bench_iref
 Rbandd 0      bandd  1k
+Rgaind 0      gaind  1k
+Renabled vddd enabled 1k
 Rsrcd  0      rfind  50
 Rloadd rfoutd 0      50
-Xd     rfind rfoutd bandd irefd chipd 0 0  lna
+Xd     rfind rfoutd bandd gaind enabled irefd chipd 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Step pacing during the tones

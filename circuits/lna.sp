@@ -24,8 +24,8 @@ R2  loss b    {rdc}
 * ----------------------------------------------------------------------------
 * LNA
 * ----------------------------------------------------------------------------
-.subckt lna rfin rfout band iref vdd vss vsse
-Xcore  rfin lbin base emit tank rfout band iref vdd vss  lna_core
+.subckt lna rfin rfout band low_gain enable iref vdd vss vsse
+Xcore  rfin lbin base emit tank rfout band low_gain enable iref vdd vss  lna_core
 Xlb    lbin  base  lna_coil l=0.95n rdc=0.1   ; input series resonance with Q1's input
 Xle    emit  vsse  lna_coil l=0.35n rdc=0.05  ; sets the real part of the input, its bond to its own pin included
 Xld    vdd   tank  lna_coil l=0.72n rdc=0.1   ; tank, sets the peak impedance and so the gain

@@ -2,7 +2,7 @@
 * lna_bias.sp  beta-helper mirror for Q1 and Q4
 * ============================================================================
 
-.subckt lna_bias iref bline rcol remit hdrain mdrain smm vdd vss
+.subckt lna_bias iref bline rcol remit hdrain mdrain smm enable vdd vss
 
 * ----------------------------------------------------------------------------
 * Pin current times seven

@@ -2,7 +2,7 @@
 * lna_cascode.sp  input cascode, Q1 and Q2
 * ============================================================================
 
-.subckt lna_cascode base emit tank cas bline vdd vss
+.subckt lna_cascode base emit tank cas bline low_gain enable vdd vss
 
 * Q1, 8 x 5 emitters at 0.1 mA each, 40 times the reference
 Xq1a  cas base emit vss  npn13G2 Nx=5

@@ -2,7 +2,7 @@
 * lna_follower.sp  emitter follower and its current sink
 * ============================================================================
 
-.subckt lna_follower tank rfout fout sink bline vdd vss
+.subckt lna_follower tank rfout fout sink bline enable vdd vss
 
 * base feed, 0.13 V below the tank
 Xrlv  tank shift vss  rppd w=0.5u l=1.7u        ; 1.0 kohm, drops the sink current and Q3's base current
