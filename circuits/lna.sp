@@ -10,6 +10,11 @@
 * resistance. Both are solved so that the coil is exactly l with Q = 10 at
 * 5.5 GHz. Below 5.5 GHz the loss falls faster than a fixed resistor's, so the
 * Q is higher there than a fixed series resistor gives.
+*
+* lshunt carries more of the current as the frequency falls, so the
+* inductance rises below the band: Le reads 1.02 L at 3.2 GHz, 1.21 L at 1 GHz
+* and 1.93 L at 0.1 GHz (make coil-ac-record). The design review found mu's
+* floor at 0.1 GHz at 1.19 with this model and with a fixed series resistor.
 .subckt lna_coil a b l=1n rdc=0.05
 .param w0     = {2*3.14159265*5.5e9}
 .param rq     = {w0*l/10}

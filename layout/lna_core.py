@@ -408,6 +408,28 @@ def helper(cell, origin_x, fingers, nets):
                   ("ch1", gate, origin_x - 1.6, -0.52, -2.0)]
 
 
+# Thick-oxide switches carry the oxide over their gate contact, and a PMOS
+# gets an ntap for its body in a well that takes in the contact and the tie.
+MOS = ("nmos", "nmosHV", "pmosHV")
+THICK = ("nmosHV", "pmosHV")
+
+
+def thick_oxide(origin_x, y0, box):
+    rect("ThickGateOx", origin_x - 1.25, y0 - 0.95, origin_x + box.right, y0 + box.top)
+
+
+def well_tie(origin_x, tie_x, y0, box):
+    # drawn by hand, because the ntap1 PCell's nBuLay fails NBL.a here
+    y = y0 + box.top - 1.6
+    rect("Activ", tie_x, y, tie_x + 1.0, y + 1.0)
+    for column in range(2):
+        for row in range(2):
+            cx, cy = tie_x + 0.25 + 0.34 * column, y + 0.25 + 0.34 * row
+            rect("Cont", cx, cy, cx + 0.16, cy + 0.16)
+    rect("Metal1", tie_x + 0.1, y + 0.1, tie_x + 0.9, y + 0.9)
+    rect("NWell", origin_x - 1.25, y0 - 0.95, tie_x + 1.24, y0 + box.top)
+
+
 # Parts whose upper pin is on an RF net hang from the band's top edge, next
 # to channel 2, instead of standing on its floor beside the tall resistors.
 RF = {"base", "emit", "tank", "cas"}
@@ -431,14 +453,23 @@ for name in PARTS_ORDER:
     _, kind, params, nets, _ = by_name[name]
     cell = pcell(kind, params)
     box = cell.dbbox()
-    if kind == "nmos":
+    if kind in MOS:
+        # a small switch still needs room for its gate, source and body drops
+        x += max(0.0, 4.0 - box.width())
         origin_x = x + 2.0 - box.left
-        draw, drops = helper(cell, origin_x, int(params["ng"]), nets)
+        draw, drops = helper(cell, origin_x, int(params["ng"]), nets[:3])
         deferred["parts"].append(lambda y0, draw=draw: draw(y0 + 2.0))
+        if kind in THICK:
+            deferred["parts"].append(lambda y0, ox=origin_x, box=box: thick_oxide(ox, y0 + 2.0, box))
+        if kind == "pmosHV":
+            tie_x = origin_x + box.right + 0.8
+            deferred["parts"].append(lambda y0, ox=origin_x, tx=tie_x, box=box: well_tie(ox, tx, y0 + 2.0, box))
+            drops.append(("ch2", nets[3], tie_x + 0.5, box.top - 1.1, box.top + 2.3))
+            x += 2.0
         for channel, net, px, pin_y, via_y in drops:
             want(channel, "parts", net, px, pin_y + 2.0, via_y + 2.0)
         parts_height = max(parts_height, box.height() + 5.0)
-        x += box.width() + 5.0
+        x += max(box.width(), 4.0) + 5.0
         continue
     if kind == "cmim":
         bottom = parts_top - box.height() - TAB - 1.5 if nets[0] in RF else 1.0
