@@ -377,9 +377,10 @@ def helper(cell, origin_x, fingers, nets):
     """Straps of the multi-finger nmos: sources down, drains up, gate poly below."""
     drain, gate, source = nets
     polys = sorted(pin_boxes(cell, (5, 0)), key=lambda b: b.left)
-    pitch = polys[1].left - polys[0].left
+    strips = sorted(pin_boxes(cell, (8, 0)), key=lambda b: b.left)
+    pitch = strips[1].left - strips[0].left
     gate_length = polys[0].width()
-    strip = min(pin_boxes(cell, (8, 0)), key=lambda b: b.left)
+    strip = strips[0]
     length = strip.top
     poly_low = -0.6
 
