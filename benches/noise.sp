@@ -1,4 +1,4 @@
-* LNA noise figure, both band settings
+* LNA noise figure, both band settings in both gain modes
 * ============================================================================
 * noise.sp  noise figure from a 290 K source
 * ============================================================================
@@ -57,5 +57,30 @@ if noise1.nf_low_db > nf_high_db
   let nf_db = noise1.nf_low_db
 end
 echo "nf_db = $&nf_db"
+
+* low gain, lower setting
+alterparam band_high=0
+alterparam low_gain=1
+reset
+noise v(rfout) Vsrc lin 136 5.15e9 5.825e9
+setplot noise5
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_low_gain_low_db = vecmax(nf)
+echo "nf_low_gain_low_db = $&nf_low_gain_low_db"
+
+* low gain, upper setting
+alterparam band_high=1
+reset
+noise v(rfout) Vsrc lin 136 5.15e9 5.825e9
+setplot noise7
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_low_gain_high_db = vecmax(nf)
+echo "nf_low_gain_high_db = $&nf_low_gain_high_db"
+
+let nf_low_gain_db = nf_low_gain_high_db
+if noise5.nf_low_gain_low_db > nf_low_gain_high_db
+  let nf_low_gain_db = noise5.nf_low_gain_low_db
+end
+echo "nf_low_gain_db = $&nf_low_gain_db"
 .endc
 .end

@@ -1,4 +1,4 @@
-* LNA S-parameters, both band settings
+* LNA S-parameters, both band settings in both gain modes
 .include ../circuits/lna_core.sp
 .include ../circuits/lna.sp
 .include fixture.sp
@@ -27,6 +27,8 @@ Xdut  rfin rfout band low_gain enable iref vdd 0 0  lna
 
 .control
 set num_threads=1
+
+* high gain, as the model reads it
 sp lin 1991 0.1e9 20e9
 let Rbase = 50
 wrs2p lna_low.s2p
@@ -35,5 +37,18 @@ reset
 sp lin 1991 0.1e9 20e9
 let Rbase = 50
 wrs2p lna_high.s2p
+
+* low gain
+alterparam band_high=0
+alterparam low_gain=1
+reset
+sp lin 1991 0.1e9 20e9
+let Rbase = 50
+wrs2p lna_low_gain_low.s2p
+alterparam band_high=1
+reset
+sp lin 1991 0.1e9 20e9
+let Rbase = 50
+wrs2p lna_low_gain_high.s2p
 .endc
 .end

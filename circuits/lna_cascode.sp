@@ -1,8 +1,8 @@
 * ============================================================================
-* lna_cascode.sp  input cascode, Q1 and Q2
+* lna_cascode.sp  input cascode, Q1, Q2 and the steering cascode Q2b
 * ============================================================================
 
-.subckt lna_cascode base emit tank cas bline low_gain enable vdd vss
+.subckt lna_cascode base emit tank cas steer bline low_gain enable vdd vss
 
 * Q1, 8 x 5 emitters at 0.1 mA each, 40 times the reference
 Xq1a  cas base emit vss  npn13G2 Nx=5
@@ -20,18 +20,95 @@ Xcx   base emit  cap_cmim w=18u l=18u          ; 0.49 pF, 1.3 times Q1's own
 * base ballast, 1/40 of the reference's
 Xrb1  bline base vss  rppd w=0.5u l=4.7u     ; 2.5 kohm, far above the source seen at the base
 
-* cascode, 1 mA an emitter for a small collector load on the tank
-Xq2   tank cbase cas vss  npn13G2 Nx=4
-Xrc2  vdd cbase vss  rppd w=0.5u l=3.6u       ; 2 kohm, damps the base
-Xrd2  cbase vss vss  rppd w=0.5u l=15.7u b=5  ; 50 kohm, base 80 mV below vdd
-Xcc2  cbase vdd  cap_cmim w=25u l=25u         ; 0.94 pF to vdd, so a supply edge lifts the base with the tank
+* ----------------------------------------------------------------------------
+* Cascode Q2, 2 x 2 emitters at 1 mA each
+* ----------------------------------------------------------------------------
+Xq2_1  tank cbase cas vss  npn13G2 Nx=2
+Xq2_2  tank cbase cas vss  npn13G2 Nx=2
+Xsc2   cfeed disable vdd vdd  sg13_hv_pmos w=40u l=0.4u ng=8  ; opens the base feed in power-down
++      as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xrc2   cfeed cbase vss  rppd w=0.5u l=3.3u     ; 1.84 kohm, 2 kohm with the switch, damps the base
+Xrd2   cbase vss vss  rppd w=0.5u l=15.7u b=5  ; 50 kohm, base 80 mV below vdd
+Xcc2   cbase vdd  cap_cmim w=25u l=25u         ; 0.94 pF to vdd, so a supply edge lifts the base with the tank
+
+* In low gain Q2 and Q2b share the current over six times Q2's area, so
+* their Vbe falls by about 70 mV (47 mV of it VT ln 6, the rest the emitter
+* resistance at Q2's 1 mA an emitter). Left alone, cas rose by as much,
+* which took Q1 to 1.49 V at power-up (ff_hot, 2.1 V) and moved its current
+* by 1.6%. Xrlg lowers the base in low gain, so cas stays within 25 mV and
+* Q1's current within 0.2% of high gain.
+Xrlg   cbase lower vss  rppd w=0.5u l=15.7u b=5  ; 50 kohm, 70 mV more in Rc2
+Xslg   lower low_gain vss vss  sg13_hv_nmos w=2u l=0.45u
++      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * The base sits just below vdd, so Q2 rests with its collector-base junction
 * reverse biased. More headroom raises Q2's Vce at the tank's crest by as
 * much, and at 0.15 V Q2 passed 1.5 V under a -21 dBm tone (ss_cold, 2.1 V).
 * Q2 is not what compresses first, so the tank's trough may forward bias it.
 
+* ----------------------------------------------------------------------------
+* Steering cascode Q2b, 10 units of Q2's, collectors on vdd
+* ----------------------------------------------------------------------------
+* In low gain Q2b takes 5/6 of Q1's current away from the tank, a step of
+* 20 log 6 = 15.6 dB by area. Over the corners the step reads 0.1 to 1.6 dB
+* more, because Q2 at a sixth of its current density passes less of its
+* emitter current on to the tank at 5 GHz. Ten instances and Q2's two
+* average the kit's area mismatch to 7.7% on the ratio.
+Xq2b_1   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_2   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_3   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_4   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_5   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_6   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_7   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_8   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_9   vdd steer cas vss  npn13G2 Nx=2
+Xq2b_10  vdd steer cas vss  npn13G2 Nx=2
+Xcsb     steer vdd  cap_cmim w=36u l=36u       ; 1.9 pF to vdd, Q2b's own base bypass
+
+* The bypass is kept small because the base settles from vdd after a supply
+* ramp through Rc2. With 3.7 pF Q1 reached 1.47 V at power-up in low gain
+* (ff_hot, 2.1 V), with 1.9 pF 1.43 V, against 1.41 V in high gain.
+
+* Q2b's base current passes the switch, and every millivolt dropped there
+* takes 4% from Q2b's share. The switch is wide for that, not for speed.
+Xsst   steer high_gain cbase vdd  sg13_hv_pmos w=40u l=0.4u ng=8  ; joins Q2's base in low gain
++      as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
+* In high gain and in power-down the base is held at vss, so the emitter
+* junction is reversed by cas alone, about 1.1 V against the kit's 1.6 V.
+Xsog   steer high_gain vss vss  sg13_hv_nmos w=2u l=0.45u  ; holds Q2b off in high gain
++      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsoe   steer disable vss vss  sg13_hv_nmos w=2u l=0.45u   ; and in power-down
++      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Cascode node bleed and power-down divider
+* ----------------------------------------------------------------------------
 * Q2 always carries the bleed, so Q1 stays below 1.5 V while it has no bias.
-Xrcb  cas vss vss  rppd w=0.5u l=27u          ; 14 kohm, 0.1 mA
+Xrcb   cas bleed vss  rppd w=0.5u l=26u        ; 14 kohm with the switch, 0.1 mA
+Xsbl   bleed enable vss vss  sg13_hv_nmos w=10u l=0.45u ng=2
++      as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* With every HBT off, the divider holds cas at half the supply, so Q1, Q2
+* and Q2b each see about 1.05 V at 2.1 V. It draws 1.05 uA.
+Xrht   vdd hold vss  rppd w=0.5u l=48u b=39    ; 1 Mohm
+Xrhb   hold vss vss  rppd w=0.5u l=48u b=39    ; 1 Mohm
+
+* The long bodies carry about 0.2 pF to the substrate, which on cas itself
+* cost 0.25 dB of S21. Xrhc keeps that capacitance off the cascode node.
+Xrhc   hold cas vss  rppd w=0.5u l=15.7u b=5   ; 50 kohm
+
+* ----------------------------------------------------------------------------
+* Mode inverters
+* ----------------------------------------------------------------------------
+Xihp   high_gain low_gain vdd vdd  sg13_hv_pmos w=2u l=0.4u
++      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xihn   high_gain low_gain vss vss  sg13_hv_nmos w=1u l=0.45u
++      as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xidp   disable enable vdd vdd  sg13_hv_pmos w=2u l=0.4u
++      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xidn   disable enable vss vss  sg13_hv_nmos w=1u l=0.45u
++      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends lna_cascode

@@ -4,7 +4,7 @@
 
 .subckt lna_core rfin lbin base emit tank rfout band low_gain enable iref vdd vss
 Xcin  rfin lbin  cap_cmim w=40u l=40u           ; 2.4 pF input block
-Xcas  base emit tank cas bline low_gain enable vdd vss  lna_cascode
+Xcas  base emit tank cas steer bline low_gain enable vdd vss  lna_cascode
 Xvar  tank band gate vss  lna_varactor
 Xfol  tank rfout fout sink bline enable vdd vss  lna_follower
 Xbia  iref bline rcol remit hdrain mdrain smm enable vdd vss  lna_bias

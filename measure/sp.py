@@ -1,7 +1,11 @@
 # ============================================================================
 # sp.py  gain, match, selectivity and stability from Touchstone
 # ============================================================================
-"""Figures of the sp bench, read from lna_low.s2p and lna_high.s2p."""
+"""Figures of the sp bench, read from its four Touchstone files.
+
+lna_low.s2p and lna_high.s2p hold high gain in the lower and upper setting,
+lna_low_gain_low.s2p and lna_low_gain_high.s2p low gain in the same settings.
+"""
 
 import argparse
 import os
@@ -81,6 +85,17 @@ def band_max_db(network, trace, band):
     return worst(db(at(network, trace, _span(network, *band))), max)
 
 
+def mu_min(*networks):
+    """Lowest mu from 0.1 to 20 GHz over the given sweeps."""
+    mus = []
+    for net in networks:
+        inside = (net.f >= MU_RANGE[0] - 1) & (net.f <= MU_RANGE[1] + 1)
+        if net.f[0] > MU_RANGE[0] + 1 or net.f[-1] < MU_RANGE[1] - 1:
+            raise MeasureError("the sweep does not cover 0.1 to 20 GHz")
+        mus.append(mu(net)[inside].min())
+    return worst(mus, min)
+
+
 def figures(low, high):
     """Every figure of the sp bench, from the lower and upper setting."""
     s = {name: (net.s[:, 1, 0], net.s[:, 0, 0], net.s[:, 0, 1], net.s[:, 1, 1]) for name, net in (("low", low), ("high", high))}
@@ -92,13 +107,7 @@ def figures(low, high):
         "select_low_db": float(db(at(low, s21["low"], SELECT_LOW_HZ))[0] - db(at(high, s21["high"], SELECT_LOW_HZ))[0]),
         "select_high_db": float(db(at(high, s21["high"], SELECT_HIGH_HZ))[0] - db(at(low, s21["low"], SELECT_HIGH_HZ))[0]),
     }
-    mus = []
-    for net in (low, high):
-        inside = (net.f >= MU_RANGE[0] - 1) & (net.f <= MU_RANGE[1] + 1)
-        if net.f[0] > MU_RANGE[0] + 1 or net.f[-1] < MU_RANGE[1] - 1:
-            raise MeasureError("the sweep does not cover 0.1 to 20 GHz")
-        mus.append(mu(net)[inside].min())
-    result["mu_min"] = worst(mus, min)
+    result["mu_min"] = mu_min(low, high)
 
     for name, net in (("low", low), ("high", high)):
         peak = int(np.argmax(np.abs(net.s[:, 1, 0])))
@@ -111,13 +120,35 @@ def figures(low, high):
     return result
 
 
+def low_gain_figures(low, high, low_gain_low, low_gain_high):
+    """Gain step, match and stability of low gain, against high gain."""
+    def s21_db(net, frequency):
+        return float(db(at(net, net.s[:, 1, 0], frequency))[0])
+
+    result = {
+        "step_low_db": s21_db(low, SELECT_LOW_HZ) - s21_db(low_gain_low, SELECT_LOW_HZ),
+        "step_high_db": s21_db(high, SELECT_HIGH_HZ) - s21_db(low_gain_high, SELECT_HIGH_HZ),
+        "s11_low_gain_db": worst([band_max_db(net, net.s[:, 0, 0], BOTH_BANDS) for net in (low_gain_low, low_gain_high)], max),
+        "mu_low_gain_min": mu_min(low_gain_low, low_gain_high),
+    }
+    for name, net in (("low", low_gain_low), ("high", low_gain_high)):
+        peak = int(np.argmax(np.abs(net.s[:, 1, 0])))
+        result[f"peak_low_gain_{name}_ghz"] = net.f[peak] / 1e9
+        result[f"peak_s21_low_gain_{name}_db"] = float(db(net.s[peak, 1, 0]))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
-        result = figures(read_network(folder / "lna_low.s2p"), read_network(folder / "lna_high.s2p"))
+        low, high = read_network(folder / "lna_low.s2p"), read_network(folder / "lna_high.s2p")
+        low_gain_low = read_network(folder / "lna_low_gain_low.s2p")
+        low_gain_high = read_network(folder / "lna_low_gain_high.s2p")
+        result = figures(low, high)
+        result.update(low_gain_figures(low, high, low_gain_low, low_gain_high))
     except MeasureError as error:
         print(f"sp.py: {error}", file=sys.stderr)
         return 1

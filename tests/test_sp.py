@@ -95,9 +95,80 @@ def test_short_sweep_fails():
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    shutil.copy(CASES / "known_low.s2p", tmp_path / "lna_low.s2p")
-    shutil.copy(CASES / "known_high.s2p", tmp_path / "lna_high.s2p")
+    copy_four(tmp_path)
     assert sp.main([str(tmp_path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["s21_high_db"]) == pytest.approx(20.0, abs=1e-3)
     assert float(lines["select_low_db"]) == pytest.approx(9.5424, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Low gain
+# ----------------------------------------------------------------------------
+
+def known_low_gain():
+    return sp.read_network(CASES / "known_low_gain_low.s2p"), sp.read_network(CASES / "known_low_gain_high.s2p")
+
+
+def test_gain_step_of_known_two_ports():
+    # low gain is an eighth of high gain in the lower setting, a fifth in the upper
+    result = sp.low_gain_figures(*known(), *known_low_gain())
+    assert result["step_low_db"] == pytest.approx(20 * np.log10(8), abs=1e-6)
+    assert result["step_high_db"] == pytest.approx(20 * np.log10(5), abs=1e-6)
+
+
+def test_gain_step_in_both_orders():
+    low, high = known()
+    low_gain_low, low_gain_high = known_low_gain()
+    swapped = sp.low_gain_figures(low_gain_low, low_gain_high, low, high)
+    assert swapped["step_low_db"] == pytest.approx(-20 * np.log10(8), abs=1e-6)
+    assert swapped["step_high_db"] == pytest.approx(-20 * np.log10(5), abs=1e-6)
+
+
+def test_low_gain_match_stability_and_peaks():
+    # mu is lowest where S21 peaks: 0.9375 / (0.281625 + 0.0015) and 0.8775 / (0.43987 + 0.0032)
+    low, high = known()
+    low_gain_low, low_gain_high = known_low_gain()
+    result = sp.low_gain_figures(low, high, low_gain_low, low_gain_high)
+    assert sp.mu(low_gain_low).min() == pytest.approx(0.9375 / 0.283125)
+    assert result["mu_low_gain_min"] == pytest.approx(0.8775 / 0.44307)
+    assert result["s11_low_gain_db"] == pytest.approx(20 * np.log10(0.35), abs=1e-6)
+    assert result["peak_low_gain_low_ghz"] == pytest.approx(5.25)
+    assert result["peak_low_gain_high_ghz"] == pytest.approx(5.75)
+    assert result["peak_s21_low_gain_low_db"] == pytest.approx(20 * np.log10(1.5), abs=1e-6)
+    assert result["peak_s21_low_gain_high_db"] == pytest.approx(20 * np.log10(3.2), abs=1e-6)
+
+
+def test_low_gain_worst_in_both_orders():
+    low, high = known()
+    low_gain_low, low_gain_high = known_low_gain()
+    forward = sp.low_gain_figures(low, high, low_gain_low, low_gain_high)
+    backward = sp.low_gain_figures(high, low, low_gain_high, low_gain_low)
+    for name in ("s11_low_gain_db", "mu_low_gain_min"):
+        assert forward[name] == pytest.approx(backward[name])
+
+
+def copy_four(folder):
+    for name in ("low", "high", "low_gain_low", "low_gain_high"):
+        shutil.copy(CASES / f"known_{name}.s2p", folder / f"lna_{name}.s2p")
+
+
+def test_missing_low_gain_file_fails(tmp_path):
+    copy_four(tmp_path)
+    (tmp_path / "lna_low_gain_high.s2p").unlink()
+    assert sp.main([str(tmp_path)]) != 0
+
+
+def test_garbled_low_gain_file_fails(tmp_path):
+    copy_four(tmp_path)
+    shutil.copy(CASES / "garbled.s2p", tmp_path / "lna_low_gain_low.s2p")
+    assert sp.main([str(tmp_path)]) != 0
+
+
+def test_main_prints_low_gain_figures(tmp_path, capsys):
+    copy_four(tmp_path)
+    assert sp.main([str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["step_low_db"]) == pytest.approx(18.0618, abs=1e-3)
+    assert float(lines["step_high_db"]) == pytest.approx(13.9794, abs=1e-3)
+    assert float(lines["s21_high_db"]) == pytest.approx(20.0, abs=1e-3)
