@@ -2,7 +2,27 @@
 * lna_bias.sp  beta-helper mirror for Q1 and Q4
 * ============================================================================
 
-.subckt lna_bias iref bline rcol remit hdrain mdrain smm enable vdd vss
+.subckt lna_bias iref bline rcol remit hdrain mdrain smm irefi smr cgate mtop htop
++     enable vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+Xinp  enb enable vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xinn  enb enable vss vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
++     as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ----------------------------------------------------------------------------
+* Pin switch
+* ----------------------------------------------------------------------------
+* The pin opens in power-down, so the outside source neither flows in nor
+* lifts the thin-oxide gates on irefi, which Xpd holds at vss. Xsp drops
+* about 15 mV of the iref headroom at ss_cold.
+Xsp   irefi enb iref vdd  sg13_hv_pmos w=40u l=0.45u ng=4 ; pin switch
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xpd   irefi enb vss vss  sg13_hv_nmos w=1u l=0.45u ng=1   ; empties the 15 pF in about 0.1 us
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Pin current times seven
@@ -11,25 +31,24 @@
 * rcol through equal rppd segments, one for Xmr and six in parallel for the
 * units, so the units carry six times the pin current that Xmr passes. The
 * segments drop 0.15 V, which holds the ratio within about 1% against the
-* devices' Vds, because their output conductance alone moved it by 3% per
-* 0.1 V. Xmr's Vgs also keeps the reference below 1.5 V, as a collector
-* resistor did, and leaves 0.45 V of iref headroom at ss_cold.
+* devices' Vds. Xmr's Vgs also keeps the reference below 1.5 V, as a
+* collector resistor did, and leaves 0.45 V of iref headroom at ss_cold.
 *
 * The units are drawn at Xmr's own size. One 24-finger device was 57 um
 * long, and its middle lay beyond the 20 um reach of a substrate tie.
-Xmr   iref iref smr vss  sg13_lv_nmos w=40u l=2u ng=4        ; 0.1 mA from the pin
+Xmr   irefi irefi smr vss  sg13_lv_nmos w=40u l=2u ng=4   ; 0.1 mA from the pin
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
-Xmma  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4        ; 0.6 mA from vdd
+Xmma  mdrain irefi smm vss  sg13_lv_nmos w=40u l=2u ng=4  ; 0.6 mA from vdd
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
-Xmmb  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
+Xmmb  mdrain irefi smm vss  sg13_lv_nmos w=40u l=2u ng=4
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
-Xmmc  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
+Xmmc  mdrain irefi smm vss  sg13_lv_nmos w=40u l=2u ng=4
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
-Xmmd  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
+Xmmd  mdrain irefi smm vss  sg13_lv_nmos w=40u l=2u ng=4
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
-Xmme  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
+Xmme  mdrain irefi smm vss  sg13_lv_nmos w=40u l=2u ng=4
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
-Xmmf  mdrain iref smm vss  sg13_lv_nmos w=40u l=2u ng=4
+Xmmf  mdrain irefi smm vss  sg13_lv_nmos w=40u l=2u ng=4
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
 Xrsr  smr rcol vss  rppd w=1u l=5.5u             ; 1.5 kohm
 Xrsa  smm rcol vss  rppd w=1u l=5.5u
@@ -38,16 +57,19 @@ Xrsc  smm rcol vss  rppd w=1u l=5.5u
 Xrsd  smm rcol vss  rppd w=1u l=5.5u
 Xrse  smm rcol vss  rppd w=1u l=5.5u
 Xrsf  smm rcol vss  rppd w=1u l=5.5u
-Xrmd  vdd mdrain vss  rppd w=2u l=8u            ; 1.15 kohm, sets the units' drain below iref
 
-* Before the keep-alive has charged iref, the units are off and Xrmd would
-* pull their drains to vdd. The clamp holds the drains within one threshold
-* of iref, so the units stay below 1.2 V during power-up (1.04 V at ss_cold,
-* 2.1 V). With the reference on, Xrmd's drop puts the drains below iref and
-* the clamp is off. Two clamp devices in series let the units see 1.6 V at
-* power-up.
-Xmda  mdrain mdrain iref vss  sg13_lv_nmos w=8u l=0.3u ng=4  ; drain clamp, one threshold
-+     as=2.72p ad=1.52p ps=18.7u pd=9.5u
+* units' drain cascode
+* The keep-alive current enters irefi through the diode Xmg, whose Vgs
+* equals Xmk's at equal current density, so the units' drain sits at irefi
+* and their Vds is Xmr's at any supply. The cascode also bounds the drain
+* below cgate while the units are off, so no clamp into iref is needed. At
+* ss_cold cgate runs into vdd and the drain sits some 0.1 V below irefi.
+Xmg   cgate cgate irefi vss  sg13_lv_nmos w=1u l=8u ng=1  ; 1/600 of Xmk's W/L
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmk   mtop cgate mdrain vss  sg13_lv_nmos w=75u l=1u ng=6 ; 0.6 mA
++     as=13.0p ad=13.0p ps=85u pd=85u
+Xcg   cgate irefi  cap_cmim w=36u l=36u         ; 1.95 pF, holds Xmg when the feed closes and kicks cgate
+Xrmd  ftop mtop vss  rppd w=2u l=3.5u            ; 0.5 kohm, holds Xmk's Vds and Vgd below 1.2 V
 
 * ----------------------------------------------------------------------------
 * Reference, 8 x 1 emitter at Q1's current density
@@ -69,37 +91,45 @@ Xrer  remit vss vss  rppd w=50u l=0.5u           ; 3.3 ohm
 
 * Q1's emitter returns through Le (0.05 ohm at DC) to its own pin, while the
 * reference and Q4 return to vss. Xrer and the multiplier ratio centre Q1 on
-* 3.84 mA and Q4 on 6.23 mA at tt, within 3.64 to 4.21 mA and 5.91 to
-* 6.76 mA over the five corners.
+* 3.84 mA and Q4 on 6.23 mA at tt.
 
 * ----------------------------------------------------------------------------
 * Beta helper
 * ----------------------------------------------------------------------------
-Xmh   hdrain iref bline vss  sg13_lv_nmos w=20u l=0.5u ng=8 ; wide, for a small Vgs at ss_cold
+Xmh   hdrain irefi bline vss  sg13_lv_nmos w=20u l=0.5u ng=8 ; wide, for a small Vgs at ss_cold
 +     as=4.55p ad=3.8p ps=28.6u pd=23.0u
-Xrhd  vdd hdrain vss  rppd w=0.5u l=15u          ; 7.8 kohm, holds the helper's Vds below 1.2 V
+Xhk   htop cgate hdrain vss  sg13_lv_nmos w=20u l=1u ng=2    ; drain cascode, as Xmk
++     as=3.4p ad=3.4p ps=24u pd=24u
+Xrhd  ftop htop vss  rppd w=0.5u l=3.9u          ; 2 kohm
 Xrbl  bline vss vss  rppd w=0.5u l=15.9u         ; 8.2 kohm, 0.1 mA floor under the helper
 
-* The bleed carries most of the helper's current, so the drain drop stays
-* when the reference is off. Xrhd is 0.95 Xrbl, which holds the helper's Vds
-* between 0.1 V (ss_cold, 1.9 V, reference on) and 0.6 V (ff_hot, 2.1 V).
-* At ss_cold the helper leaves saturation, which costs 20 mV of iref headroom.
-
-* helper drain clamp
-Xmc   hdrain hdrain iref vss  sg13_lv_nmos w=4u l=0.3u ng=2  ; 0.7 V at most while it charges iref
-+     as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* ----------------------------------------------------------------------------
+* Drain feed
+* ----------------------------------------------------------------------------
+* Xsd closes once irefi passes an hv threshold with enable high, so the
+* cascodes never see the supply while cgate is still low (power-up, enable
+* rising). Enable falling opens it at once, ahead of irefi.
+Xsd   ftop fenb vdd vdd  sg13_hv_pmos w=40u l=0.45u ng=4  ; drain feed switch
++     as=7.4p ad=11.0p ps=43.7u pd=63.5u
+Xnf   fenb irefi fsen vss  sg13_hv_nmos w=2u l=1u ng=1   ; irefi sense
++     as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnfe  fsen enable vss vss  sg13_hv_nmos w=2u l=0.45u ng=1
++     as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpfe  fenb enable vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrfu  vdd fenb vss  rppd w=0.5u l=48u b=9       ; 0.25 Mohm, holds the feed open until irefi rises
 
 * ----------------------------------------------------------------------------
 * Keep-alive and compensation
 * ----------------------------------------------------------------------------
-Xrk   vdd iref vss  rppd w=0.5u l=57u b=19       ; 0.59 Mohm, 2.2 uA at ff_hot with the reference off
+Xsk   ktop enb vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1   ; keep-alive switch
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrk   ktop cgate vss  rppd w=0.5u l=57u b=19     ; 0.59 Mohm, about 1 uA through Xmg into irefi
 
-* dominant pole at iref
-* A reference step overshoots by 9.7% at ff_cold (Q4) and by 2.4% or less at
-* the other corners.
-Xcca  iref vss  cap_cmim w=50u l=50u             ; 4 x 3.76 pF
-Xccb  iref vss  cap_cmim w=50u l=50u
-Xccc  iref vss  cap_cmim w=50u l=50u
-Xccd  iref vss  cap_cmim w=50u l=50u
+* dominant pole at irefi
+Xcca  irefi vss  cap_cmim w=50u l=50u            ; 4 x 3.76 pF
+Xccb  irefi vss  cap_cmim w=50u l=50u
+Xccc  irefi vss  cap_cmim w=50u l=50u
+Xccd  irefi vss  cap_cmim w=50u l=50u
 
 .ends lna_bias

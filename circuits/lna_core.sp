@@ -6,8 +6,8 @@
 Xcin  rfin lbin  cap_cmim w=40u l=40u           ; 2.4 pF input block
 Xcas  base emit tank cas bline low_gain enable vdd vss  lna_cascode
 Xvar  tank band gate vss  lna_varactor
-Xfol  tank rfout fout sink bline enable vdd vss  lna_follower
-Xbia  iref bline rcol remit hdrain mdrain smm enable vdd vss  lna_bias
+Xfol  tank rfout fout sink bline shift enable vdd vss  lna_follower
+Xbia  iref bline rcol remit hdrain mdrain smm irefi smr cgate mtop htop enable vdd vss  lna_bias
 
 * ----------------------------------------------------------------------------
 * Supply bypass against the bond wire

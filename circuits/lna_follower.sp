@@ -2,12 +2,27 @@
 * lna_follower.sp  emitter follower and its current sink
 * ============================================================================
 
-.subckt lna_follower tank rfout fout sink bline enable vdd vss
+.subckt lna_follower tank rfout fout sink bline shift enable vdd vss
+
+* enable
+Xinp  enb enable vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xinn  enb enable vss vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
++     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * base feed, 0.13 V below the tank
-Xrlv  tank shift vss  rppd w=0.5u l=1.7u        ; 1.0 kohm, drops the sink current and Q3's base current
+* The hv PMOS is weak, near 0.7 kohm at this size, so its channel takes most
+* of the feed's drop and Xrlv is the shortest the PCell draws. Its gate and
+* junctions put some 20 fF on the tank.
+Xsl   lvtop enb tank vdd  sg13_hv_pmos w=12u l=0.45u ng=4 ; feed switch
++     as=1.7p ad=1.7p ps=14.8u pd=14.8u
+Xrlv  lvtop shift vss  rppd w=0.5u l=0.5u       ; 0.33 kohm, with Xsl drops the sink current and Q3's base current
 Xclv  tank shift  cap_cmim w=30u l=30u          ; 1.35 pF, carries the tank swing past Xrlv
-Xrsk  shift vss vss  rppd w=0.5u l=11u b=2      ; 18 kohm, 0.1 mA sink
+Xrsk  shift skoff vss  rppd w=0.5u l=11u b=2    ; 18 kohm, 0.1 mA sink
+Xnsk  skoff enable vss vss  sg13_hv_nmos w=2u l=0.45u ng=1
++     as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpsh  shift enb vss vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; holds Q3 off in power-down
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * follower, 6 emitters near 1.15 mA each
 Xrs3  shift fbase vss  rppd w=8u l=0.5u         ; 25 ohm, base stopper against negative resistance
@@ -43,6 +58,8 @@ Xq4l  sink sbase vss vss  npn13G2 Nx=5
 Xq4m  sink sbase vss vss  npn13G2 Nx=5
 Xrb4  bline sbase vss  rppd w=0.5u l=2.79u      ; 1.56 kohm, 40/65 of Q1's ballast
 Xcb4  sbase vss  cap_cmim w=50u l=50u           ; 3.7 pF, holds Q4's base still at RF
+Xpsb  sbase enb vss vss  sg13_hv_nmos w=2u l=0.45u ng=1  ; cuts the sink with Q3, so fout keeps its rest
++     as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * With a small Cb4, the follower swing reaches Q4's base through its
 * collector-base capacitance, and Q4's transconductance turns it into RF
@@ -51,6 +68,14 @@ Xcb4  sbase vss  cap_cmim w=50u l=50u           ; 3.7 pF, holds Q4's base still 
 * the output 1-dB point, with Q3 cutting off at the trough.
 
 * Q3 always carries the bleed, so Q4 stays below 1.5 V while it has no bias.
-Xrfb  fout vss vss  rppd w=0.5u l=27u           ; 14 kohm, 0.1 mA
+Xrfb  fout fboff vss  rppd w=0.5u l=27u         ; 14 kohm, 0.1 mA
+Xnfb  fboff enable vss vss  sg13_hv_nmos w=2u l=0.45u ng=1
++     as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* power-down rest
+* With Q3 and Q4 off, the divider holds fout near its rest voltage, so
+* neither sees more than 1.1 V.
+Xrdu  vdd fout vss  rppd w=0.5u l=64u b=19      ; 0.66 Mohm
+Xrdd  fout vss vss  rppd w=0.5u l=71u b=19      ; 0.73 Mohm, 1.5 uA with Xrdu
 
 .ends lna_follower
