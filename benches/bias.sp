@@ -35,7 +35,7 @@ Xrtest rtest  0 0    rppd w=10u l=0.5u
 * ----------------------------------------------------------------------------
 * Saved vectors
 * ----------------------------------------------------------------------------
-.save @r.xdut.xle.r2[i] v(rtest) v(xdut.xcore.fout) v(vdd) v(iref) v(xdut.emit) v(xdut.xcore.bline)
+.save @r.xdut.xle.r2[i] i(vdd) v(rtest) v(xdut.xcore.fout) v(vdd) v(iref) v(xdut.emit) v(xdut.xcore.bline)
 +     v(xdut.xcore.cas) v(xdut.xcore.sink) v(xdut.xcore.hdrain)
 +     v(xdut.xcore.rcol) v(xdut.xcore.remit)
 
@@ -67,6 +67,13 @@ let headroom   = v(vdd) - v(iref)
 meas tran q1_vce_off_v  max q1_vce  from=20n to=200n
 meas tran q4_vce_off_v  max q4_vce  from=20n to=200n
 
+* Supply current with the reference off, from the operating point on. The
+* two windows must agree, or the figure is not settled and is not given.
+meas tran idd_off_early  avg i(vdd)  from=100n to=150n
+meas tran idd_off_late   avg i(vdd)  from=150n to=200n
+let supply_off = -1000*idd_off_late
+let drift      = abs(idd_off_late - idd_off_early)/abs(idd_off_late)
+
 * whole run
 meas tran helper_vds_max_v  max helper_vds  from=20n to=600n
 meas tran ref_vce_max_v     max ref_vce     from=20n to=600n
@@ -90,6 +97,9 @@ end
 
 echo "q1_ma = $&q1_ma"
 echo "q4_ma = $&q4_ma"
+if drift < 0.01
+  echo "supply_reference_off_ma = $&supply_off"
+end
 echo "q1_overshoot_pct = $&q1_overshoot"
 echo "q4_overshoot_pct = $&q4_overshoot"
 echo "overshoot_pct = $&overshoot"
