@@ -1,6 +1,6 @@
-* LNA single-tone compression, input level stepped in both settings
+* LNA single-tone compression in high gain, band centres and edges
 * ============================================================================
-* compression.sp  single-tone gain from small signal to beyond 1 dB
+* compression.sp  high-gain single-tone gain to beyond 1 dB
 * ============================================================================
 .include ../circuits/lna_core.sp
 .include ../circuits/lna.sp
@@ -13,7 +13,10 @@
 * ----------------------------------------------------------------------------
 * The source level climbs in steps. Each step ramps in over tedge, settles,
 * and is read over whole periods in the last twindow of the step. One stepped
-* copy a setting keeps the run short.
+* copy a tone keeps the run short: 5.3 and 5.15 GHz in the lower setting,
+* 5.7 and 5.825 GHz in the upper one. The band edges lie off the gain peak
+* and compress first at some corners. The model bench fits its cubic term to
+* the sweeps named low and high, at flow and fhigh.
 *
 * Near compression the follower's sink drifts to a new average current with a
 * time constant near 5 ns (Cb4 with its ballast), and the gain falls with it.
@@ -21,6 +24,8 @@
 * setting) the gain then reads 0.07 dB high, where a 3.5 ns dwell read 0.17 dB.
 .param flow    = 5.3e9
 .param fhigh   = 5.7e9
+.param flow_edge  = 5.15e9
+.param fhigh_edge = 5.825e9
 .param tedge   = 0.5n
 .param twindow = 1.5n
 .param tmax    = 2p
@@ -54,8 +59,10 @@
 * source EMF amplitude for an available power in dBm from 50 ohm
 .func amp(p) {sqrt(8*50*1e-3*10**(p/10))}
 
-.csparam flow    = {flow}
-.csparam fhigh   = {fhigh}
+.csparam f_low       = {flow}
+.csparam f_high      = {fhigh}
+.csparam f_low_edge  = {flow_edge}
+.csparam f_high_edge = {fhigh_edge}
 .csparam tedge   = {tedge}
 .csparam twindow = {twindow}
 .csparam p0     = {p0}
@@ -82,7 +89,7 @@
 .csparam e10    = {e10}
 
 * ----------------------------------------------------------------------------
-* Tone envelope, shared by both settings
+* Tone envelope, shared by every copy
 * ----------------------------------------------------------------------------
 Venv  envelope 0  pwl(0 0
 +     {tedge}     {amp(p0)}  {e0}  {amp(p0)}
@@ -101,34 +108,62 @@ Venv  envelope 0  pwl(0 0
 * Supply, one bond wire a copy
 * ----------------------------------------------------------------------------
 Vdd    supply 0  {vdd}
-Xsupl  supply chipl  bench_supply
-Xsuph  supply chiph  bench_supply
+Xsup_low        supply chip_low        bench_supply
+Xsup_low_edge   supply chip_low_edge   bench_supply
+Xsup_high       supply chip_high       bench_supply
+Xsup_high_edge  supply chip_high_edge  bench_supply
 
 * ----------------------------------------------------------------------------
 * Lower setting at 5.3 GHz
 * ----------------------------------------------------------------------------
-Isetl  isetl  0  100u
-Xirefl isetl  irefl  supply  bench_iref
-Rbandl 0      bandl  1k
-Rgainl 0      gainl  1k
-Renablel supply enablel 1k
-Btonel srcl   0      v = v(envelope)*sin(2*pi*flow*time)
-Rsrcl  srcl   rfinl  50
-Rloadl rfoutl 0      50
-Xl     rfinl rfoutl bandl gainl enablel irefl chipl 0 0  lna
+Iset_low          iset_low        0                 100u
+Xiref_low         iset_low        iref_low          supply  bench_iref
+Rband_low         0               band_low          1k
+Rgain_low         0               gain_low          1k
+Renable_low       supply          enable_low        1k
+Btone_low         src_low         0                 v = v(envelope)*sin(2*pi*flow*time)
+Rsrc_low          src_low         rfin_low          50
+Rload_low         rfout_low       0                 50
+Xlow              rfin_low rfout_low band_low gain_low enable_low iref_low chip_low 0 0  lna
+
+* ----------------------------------------------------------------------------
+* Lower setting at its band edge, 5.15 GHz
+* ----------------------------------------------------------------------------
+Iset_low_edge     iset_low_edge   0                 100u
+Xiref_low_edge    iset_low_edge   iref_low_edge     supply  bench_iref
+Rband_low_edge    0               band_low_edge     1k
+Rgain_low_edge    0               gain_low_edge     1k
+Renable_low_edge  supply          enable_low_edge   1k
+Btone_low_edge    src_low_edge    0                 v = v(envelope)*sin(2*pi*flow_edge*time)
+Rsrc_low_edge     src_low_edge    rfin_low_edge     50
+Rload_low_edge    rfout_low_edge  0                 50
+Xlow_edge         rfin_low_edge rfout_low_edge band_low_edge gain_low_edge enable_low_edge iref_low_edge chip_low_edge 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Upper setting at 5.7 GHz
 * ----------------------------------------------------------------------------
-Iseth  iseth  0  100u
-Xirefh iseth  irefh  supply  bench_iref
-Rbandh supply bandh  1k
-Rgainh 0      gainh  1k
-Renableh supply enableh 1k
-Btoneh srch   0      v = v(envelope)*sin(2*pi*fhigh*time)
-Rsrch  srch   rfinh  50
-Rloadh rfouth 0      50
-Xh     rfinh rfouth bandh gainh enableh irefh chiph 0 0  lna
+Iset_high         iset_high       0                 100u
+Xiref_high        iset_high       iref_high         supply  bench_iref
+Rband_high        supply          band_high         1k
+Rgain_high        0               gain_high         1k
+Renable_high      supply          enable_high       1k
+Btone_high        src_high        0                 v = v(envelope)*sin(2*pi*fhigh*time)
+Rsrc_high         src_high        rfin_high         50
+Rload_high        rfout_high      0                 50
+Xhigh             rfin_high rfout_high band_high gain_high enable_high iref_high chip_high 0 0  lna
+
+* ----------------------------------------------------------------------------
+* Upper setting at its band edge, 5.825 GHz
+* ----------------------------------------------------------------------------
+Iset_high_edge    iset_high_edge  0                 100u
+Xiref_high_edge   iset_high_edge  iref_high_edge    supply  bench_iref
+Rband_high_edge   supply          band_high_edge    1k
+Rgain_high_edge   0               gain_high_edge    1k
+Renable_high_edge supply          enable_high_edge  1k
+Btone_high_edge   src_high_edge   0                 v = v(envelope)*sin(2*pi*fhigh_edge*time)
+Rsrc_high_edge    src_high_edge   rfin_high_edge    50
+Rload_high_edge   rfout_high_edge 0                 50
+Xhigh_edge        rfin_high_edge rfout_high_edge band_high_edge gain_high_edge enable_high_edge iref_high_edge chip_high_edge 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -139,10 +174,15 @@ Xh     rfinh rfouth bandh gainh enableh irefh chiph 0 0  lna
 .option rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 
-.save v(envelope) v(rfoutl) v(rfouth) v(chipl) v(chiph)
-+     v(xl.emit) v(xl.tank) v(xl.xcore.cas) v(xl.xcore.fout) v(xl.xcore.sink) v(xl.xcore.rcol) v(xl.xcore.remit)
-+     v(xh.emit) v(xh.tank) v(xh.xcore.cas) v(xh.xcore.fout) v(xh.xcore.sink) v(xh.xcore.rcol) v(xh.xcore.remit)
-+     v(xl.xcore.gate) v(xh.xcore.gate)
+.save v(envelope)
++     v(rfout_low) v(chip_low) v(xlow.emit) v(xlow.tank) v(xlow.xcore.gate)
++     v(xlow.xcore.cas) v(xlow.xcore.fout) v(xlow.xcore.sink) v(xlow.xcore.rcol) v(xlow.xcore.remit)
++     v(rfout_low_edge) v(chip_low_edge) v(xlow_edge.emit) v(xlow_edge.tank) v(xlow_edge.xcore.gate)
++     v(xlow_edge.xcore.cas) v(xlow_edge.xcore.fout) v(xlow_edge.xcore.sink) v(xlow_edge.xcore.rcol) v(xlow_edge.xcore.remit)
++     v(rfout_high) v(chip_high) v(xhigh.emit) v(xhigh.tank) v(xhigh.xcore.gate)
++     v(xhigh.xcore.cas) v(xhigh.xcore.fout) v(xhigh.xcore.sink) v(xhigh.xcore.rcol) v(xhigh.xcore.remit)
++     v(rfout_high_edge) v(chip_high_edge) v(xhigh_edge.emit) v(xhigh_edge.tank) v(xhigh_edge.xcore.gate)
++     v(xhigh_edge.xcore.cas) v(xhigh_edge.xcore.fout) v(xhigh_edge.xcore.sink) v(xhigh_edge.xcore.rcol) v(xhigh_edge.xcore.remit)
 
 .control
 set num_threads=1
@@ -154,70 +194,59 @@ echo > compression_stress.txt
 * ----------------------------------------------------------------------------
 * Fundamental over whole periods at the end of each step
 * ----------------------------------------------------------------------------
-let low_cos  = v(rfoutl)*cos(2*pi*flow*time)
-let low_sin  = v(rfoutl)*sin(2*pi*flow*time)
-let high_cos = v(rfouth)*cos(2*pi*fhigh*time)
-let high_sin = v(rfouth)*sin(2*pi*fhigh*time)
-
 * Transducer gain is 4 |Vout|^2 / |Vsource|^2 with both ports at 50 ohm.
 * A failed measure must not leave an earlier step's value in the table, so
 * each step measures under its own names and clears the results it reuses.
-let low_amp   = 0
-let high_amp  = 0
-let gain_low  = 0
-let gain_high = 0
-foreach step 0 1 2 3 4 5 6 7 8 9 10
-  unlet low_amp high_amp gain_low gain_high
-  let level      = p{$step}
-  let step_end   = e{$step}
-  let low_start  = step_end - floor(twindow*flow)/flow
-  let high_start = step_end - floor(twindow*fhigh)/fhigh
-  meas tran envelope_{$step}  avg v(envelope) from=$&low_start  to=$&step_end
-  meas tran low_cos_{$step}   integ low_cos   from=$&low_start  to=$&step_end
-  meas tran low_sin_{$step}   integ low_sin   from=$&low_start  to=$&step_end
-  meas tran high_cos_{$step}  integ high_cos  from=$&high_start to=$&step_end
-  meas tran high_sin_{$step}  integ high_sin  from=$&high_start to=$&step_end
-  let low_amp   = 2*sqrt(low_cos_{$step}^2 + low_sin_{$step}^2)/(step_end - low_start)
-  let high_amp  = 2*sqrt(high_cos_{$step}^2 + high_sin_{$step}^2)/(step_end - high_start)
-  let gain_low  = db(2*low_amp/envelope_{$step})
-  let gain_high = db(2*high_amp/envelope_{$step})
-  echo "low $&level $&gain_low" >> compression.txt
-  echo "high $&level $&gain_high" >> compression.txt
+let amplitude = 0
+let gain      = 0
+foreach sweep low low_edge high high_edge
+  let freq    = f_{$sweep}
+  let out_cos = v(rfout_{$sweep})*cos(2*pi*freq*time)
+  let out_sin = v(rfout_{$sweep})*sin(2*pi*freq*time)
+  foreach step 0 1 2 3 4 5 6 7 8 9 10
+    unlet amplitude gain
+    let level    = p{$step}
+    let step_end = e{$step}
+    let start    = step_end - floor(twindow*freq)/freq
+    meas tran {$sweep}_envelope_{$step} avg   v(envelope) from=$&start to=$&step_end
+    meas tran {$sweep}_cos_{$step}      integ out_cos     from=$&start to=$&step_end
+    meas tran {$sweep}_sin_{$step}      integ out_sin     from=$&start to=$&step_end
+    let amplitude = 2*sqrt({$sweep}_cos_{$step}^2 + {$sweep}_sin_{$step}^2)/(step_end - start)
+    let gain      = db(2*amplitude/{$sweep}_envelope_{$step})
+    echo "$sweep $&level $&gain" >> compression.txt
+  end
 end
 
 * ----------------------------------------------------------------------------
 * Device stress over each whole step, ramp included
 * ----------------------------------------------------------------------------
-* Collector to emitter of every HBT group, and the gate-to-tank magnitude of
-* the switched fingers (gate net) and the fixed ones (vss). A failed measure
-* leaves value undefined, so the table gets a line that cannot be read.
+* Collector to emitter of every HBT group, Q2b's place from vdd to the
+* cascode node included, and the gate-to-tank magnitude of the switched
+* fingers (gate net) and the fixed ones (vss). A failed measure leaves value
+* undefined, so the table gets a line that cannot be read.
 * The first step is read from the end of its ramp, because the initial
 * solution rings for about 0.1 ns (Q2 read 2.5 V there at ff_cold).
-let step_start = tedge
-foreach step 0 1 2 3 4 5 6 7 8 9 10
-  let level    = p{$step}
-  let step_end = e{$step}
-  foreach copy l h
-    let q1           = v(x{$copy}.xcore.cas) - v(x{$copy}.emit)
-    let q2           = v(x{$copy}.tank) - v(x{$copy}.xcore.cas)
-    let q3           = v(chip{$copy}) - v(x{$copy}.xcore.fout)
-    let q4           = v(x{$copy}.xcore.sink)
-    let ref          = v(x{$copy}.xcore.rcol) - v(x{$copy}.xcore.remit)
-    let mos_switched = abs(v(x{$copy}.xcore.gate) - v(x{$copy}.tank))
-    let mos_fixed    = abs(v(x{$copy}.tank))
-    foreach group q1 q2 q3 q4 ref mos_switched mos_fixed
-      meas tran {$group}_{$copy}_{$step} max {$group} from=$&step_start to=$&step_end
+foreach sweep low low_edge high high_edge
+  let q1           = v(x{$sweep}.xcore.cas) - v(x{$sweep}.emit)
+  let q2           = v(x{$sweep}.tank) - v(x{$sweep}.xcore.cas)
+  let q2b          = v(chip_{$sweep}) - v(x{$sweep}.xcore.cas)
+  let q3           = v(chip_{$sweep}) - v(x{$sweep}.xcore.fout)
+  let q4           = v(x{$sweep}.xcore.sink)
+  let ref          = v(x{$sweep}.xcore.rcol) - v(x{$sweep}.xcore.remit)
+  let mos_switched = abs(v(x{$sweep}.xcore.gate) - v(x{$sweep}.tank))
+  let mos_fixed    = abs(v(x{$sweep}.tank))
+  let step_start = tedge
+  foreach step 0 1 2 3 4 5 6 7 8 9 10
+    let level    = p{$step}
+    let step_end = e{$step}
+    foreach group q1 q2 q2b q3 q4 ref mos_switched mos_fixed
+      meas tran {$group}_{$sweep}_{$step} max {$group} from=$&step_start to=$&step_end
+      unlet value
+      let value = {$group}_{$sweep}_{$step}
+      echo "$sweep $&level $group $&value" >> compression_stress.txt
     end
+    let step_start = step_end
   end
-  foreach group q1 q2 q3 q4 ref mos_switched mos_fixed
-    unlet value
-    let value = {$group}_l_{$step}
-    echo "low $&level $group $&value" >> compression_stress.txt
-    unlet value
-    let value = {$group}_h_{$step}
-    echo "high $&level $group $&value" >> compression_stress.txt
-  end
-  let step_start = step_end
 end
 .endc
 .end
