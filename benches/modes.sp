@@ -1,0 +1,287 @@
+* LNA modes, power-down and the gain step from one transient
+* ============================================================================
+* modes.sp  power-down current, mode transitions and stress
+* ============================================================================
+.include ../circuits/lna_core.sp
+.include ../circuits/lna.sp
+.include fixture.sp
+
+.option klu
+
+* ----------------------------------------------------------------------------
+* Sequence
+* ----------------------------------------------------------------------------
+* The run copy starts powered down, enable rises at ten, low_gain rises at
+* tgain and falls at tback, enable falls at toff. The off copy keeps enable
+* at 0 V and its reference source off throughout. Each final value is the
+* average over the last tfinal before the next step.
+.param ton    = 0.5u
+.param tgain  = 2u
+.param tback  = 3.5u
+.param toff   = 5u
+.param tstop  = 6.5u
+.param tedge  = 10n
+.param tfinal = 100n
+.param tmax   = 5n
+.param vhalf  = {vdd/2}
+
+.csparam ton    = {ton}
+.csparam tgain  = {tgain}
+.csparam tback  = {tback}
+.csparam toff   = {toff}
+.csparam tstop  = {tstop}
+.csparam tfinal = {tfinal}
+.csparam vhalf  = {vhalf}
+.csparam vdd    = {vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The outside reference runs from a supply of its own, so that the sense
+* sources see the vdd pin alone, and the iref pin's current is read in
+* series with the pin. The reference's own diode branch is not counted.
+Vdd       supply  0         {vdd}
+Vref      refsup  0         {vdd}
+Vsen_run  supply  vdd_run   0
+Vsen_off  supply  vdd_off   0
+Xsup_run  vdd_run chip_run  bench_supply
+Xsup_off  vdd_off chip_off  bench_supply
+
+* ----------------------------------------------------------------------------
+* Run copy, lower setting, reference on
+* ----------------------------------------------------------------------------
+Iset_run    iset_run   0          100u
+Xiref_run   iset_run   mirr_run   refsup  bench_iref
+Vpin_run    mirr_run   iref_run   0
+Rband_run   0          band_run   1k
+Vgain_run   gsrc_run   0          pwl(0 0 {tgain} 0 {tgain+tedge} {vdd} {tback} {vdd} {tback+tedge} 0)
+Rgain_run   gsrc_run   gain_run   1k
+Venable_run esrc_run   0          pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
+Renable_run esrc_run   enable_run 1k
+Rsrc_run    0          rfin_run   50
+Rload_run   rfout_run  0          50
+Xrun        rfin_run rfout_run band_run gain_run enable_run iref_run chip_run 0 0  lna
+
+* ----------------------------------------------------------------------------
+* Off copy, lower setting, reference off, enable at 0 V
+* ----------------------------------------------------------------------------
+Iset_off    iset_off   0          0
+Xiref_off   iset_off   mirr_off   refsup  bench_iref
+Vpin_off    mirr_off   iref_off   0
+Rband_off   0          band_off   1k
+Rgain_off   0          gain_off   1k
+Renable_off 0          enable_off 1k
+Rsrc_off    0          rfin_off   50
+Rload_off   rfout_off  0          50
+Xoff        rfin_off rfout_off band_off gain_off enable_off iref_off chip_off 0 0  lna
+
+* ----------------------------------------------------------------------------
+* Copies of Rc4 and Rlv at the same corner, for Q4's and Q2's currents
+* ----------------------------------------------------------------------------
+Irc4  0      rc4    1m
+Xrc4  rc4    0 0    rppd w=10u l=0.5u
+Irlv  0      rlv    100u
+Xrlv  rlv    0 0    rppd w=0.5u l=1.7u
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.tran 1n {tstop} 0 {tmax}
+
+.save v(supply) v(rc4) v(rlv) i(vsen_run) i(vsen_off) i(vpin_run) i(vpin_off)
++     v(enable_run) v(gain_run) v(chip_run) v(chip_off)
++     @r.xrun.xle.r2[i] @r.xrun.xld.r2[i]
++     v(xrun.emit) v(xrun.tank) v(xoff.emit) v(xoff.tank)
++     v(xrun.xcore.cas) v(xrun.xcore.fout) v(xrun.xcore.sink) v(xrun.xcore.rcol) v(xrun.xcore.remit)
++     v(xrun.xcore.shift) v(xrun.xcore.steer) v(xrun.xcore.bline) v(xrun.xcore.hdrain)
++     v(xrun.xcore.mdrain) v(xrun.xcore.smm) v(xrun.xcore.irefi) v(xrun.xcore.smr)
++     v(xoff.xcore.cas) v(xoff.xcore.fout) v(xoff.xcore.sink) v(xoff.xcore.rcol) v(xoff.xcore.remit)
++     v(xoff.xcore.steer) v(xoff.xcore.bline) v(xoff.xcore.hdrain)
++     v(xoff.xcore.mdrain) v(xoff.xcore.smm) v(xoff.xcore.irefi) v(xoff.xcore.smr)
+
+.control
+set num_threads=1
+run
+
+* ----------------------------------------------------------------------------
+* Transition instants at the pins
+* ----------------------------------------------------------------------------
+meas tran enable_rise when v(enable_run)=vhalf rise=1
+meas tran enable_fall when v(enable_run)=vhalf fall=1
+meas tran gain_rise   when v(gain_run)=vhalf   rise=1
+meas tran gain_fall   when v(gain_run)=vhalf   fall=1
+
+* ----------------------------------------------------------------------------
+* Supply current, vdd pin and iref pin together
+* ----------------------------------------------------------------------------
+let supply_run = i(vsen_run) + i(vpin_run)
+let supply_off = i(vsen_off) + i(vpin_off)
+let start_from = ton - 2*tfinal
+let end_from   = tstop - 5*tfinal
+let high_from  = tgain - tfinal
+let low_from   = tback - tfinal
+meas tran pd_start     avg supply_run from=$&start_from to=$&ton
+meas tran pd_end       avg supply_run from=$&end_from   to=$&tstop
+meas tran pd_off_start avg supply_off from=$&start_from to=$&ton
+meas tran pd_off_end   avg supply_off from=$&end_from   to=$&tstop
+meas tran supply_high  avg supply_run from=$&high_from  to=$&tgain
+meas tran supply_low   avg supply_run from=$&low_from   to=$&tback
+
+compose pd_run values $&pd_start $&pd_end
+compose pd_off values $&pd_off_start $&pd_off_end
+let pd_current       = 1e6*vecmax(pd_run)
+let pd_current_start = 1e6*pd_start
+let pd_current_end   = 1e6*pd_end
+let pd_current_off   = 1e6*vecmax(pd_off)
+let power_high     = 1e3*supply_high*vdd
+let power_low      = 1e3*supply_low*vdd
+let power_saving   = power_high - power_low
+
+* Until the current falls below 10 uA for good: its last crossing after
+* enable falls, measured only where the current has crossed and the end
+* window stays below the limit. A measure that finds nothing would void every
+* figure of the run, so each one here is guarded the same way.
+meas tran off_before max supply_run from=$&enable_fall to=$&tstop
+meas tran off_after  max supply_run from=$&end_from    to=$&tstop
+let turn_off_found = 0
+if off_before > 10u
+  if off_after < 10u
+    meas tran off_below when supply_run=10u cross=LAST from=$&enable_fall to=$&tstop
+    let turn_off = 1e6*(off_below - enable_fall)
+    let turn_off_found = 1
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Mirror currents, turn-on and the gain step
+* ----------------------------------------------------------------------------
+* Q1 is read in its emitter coil's DC resistance, Q4 from the drop across
+* Rc4, and Q2 in the tank coil's DC resistance less the follower's base feed
+* through Rlv.
+let q1 = @r.xrun.xle.r2[i]
+let q4 = (v(xrun.xcore.fout) - v(xrun.xcore.sink))*1m/v(rc4)
+let q2 = @r.xrun.xld.r2[i] - (v(xrun.tank) - v(xrun.xcore.shift))*100u/v(rlv)
+
+meas tran q1_on  avg q1 from=$&high_from to=$&tgain
+meas tran q4_on  avg q4 from=$&high_from to=$&tgain
+meas tran q2_low avg q2 from=$&low_from  to=$&tback
+let back_from = toff - tfinal
+meas tran q2_back avg q2 from=$&back_from to=$&toff
+
+* Each error is the distance from the final value over the final value. The
+* settling instant is the error's last crossing of 5% before the next step,
+* taken where the error has passed 5% after the step and stays within 5%
+* over the final window. A current that the step does not move has no
+* settling time, and its figure is not printed.
+let q1_error      = abs(q1/q1_on - 1)
+let q4_error      = abs(q4/q4_on - 1)
+let q2_low_error  = abs(q2/q2_low - 1)
+let q2_back_error = abs(q2/q2_back - 1)
+meas tran q1_moved      max q1_error      from=$&enable_rise to=$&tgain
+meas tran q4_moved      max q4_error      from=$&enable_rise to=$&tgain
+meas tran q2_low_moved  max q2_low_error  from=$&gain_rise   to=$&tback
+meas tran q2_back_moved max q2_back_error from=$&gain_fall   to=$&toff
+meas tran q1_final_error      max q1_error      from=$&high_from to=$&tgain
+meas tran q4_final_error      max q4_error      from=$&high_from to=$&tgain
+meas tran q2_low_final_error  max q2_low_error  from=$&low_from  to=$&tback
+meas tran q2_back_final_error max q2_back_error from=$&back_from to=$&toff
+
+compose moved values $&q1_moved $&q4_moved $&q2_low_moved $&q2_back_moved
+compose final_errors values $&q1_final_error $&q4_final_error $&q2_low_final_error $&q2_back_final_error
+let settle_found = 0
+if vecmin(moved) > 0.05
+  if vecmax(final_errors) < 0.05
+    meas tran q1_settled      when q1_error=0.05      cross=LAST from=$&enable_rise to=$&tgain
+    meas tran q4_settled      when q4_error=0.05      cross=LAST from=$&enable_rise to=$&tgain
+    meas tran q2_low_settled  when q2_low_error=0.05  cross=LAST from=$&gain_rise   to=$&tback
+    meas tran q2_back_settled when q2_back_error=0.05 cross=LAST from=$&gain_fall   to=$&toff
+    let q2_low_time  = q2_low_settled - gain_rise
+    let q2_back_time = q2_back_settled - gain_fall
+    compose turn_on_times values $&q1_settled $&q4_settled
+    compose settle_times  values $&q2_low_time $&q2_back_time
+    let turn_on      = 1e6*(vecmax(turn_on_times) - enable_rise)
+    let gain_settle  = 1e6*vecmax(settle_times)
+    let settle_found = 1
+  end
+end
+
+* ----------------------------------------------------------------------------
+* HBT collector-emitter voltage, both copies, whole run
+* ----------------------------------------------------------------------------
+* The varactor's RF-mode internal nodes jump when the transient leaves the
+* operating point, so maxima are taken from 20 ns on.
+foreach copy run off
+  let q1  = v(x{$copy}.xcore.cas) - v(x{$copy}.emit)
+  let q2  = v(x{$copy}.tank) - v(x{$copy}.xcore.cas)
+  let q2b = v(chip_{$copy}) - v(x{$copy}.xcore.cas)
+  let q3  = v(chip_{$copy}) - v(x{$copy}.xcore.fout)
+  let q4  = v(x{$copy}.xcore.sink)
+  let ref = v(x{$copy}.xcore.rcol) - v(x{$copy}.xcore.remit)
+  foreach device q1 q2 q2b q3 q4 ref
+    meas tran vce_{$device}_{$copy} max {$device} from=20n to=$&tstop
+  end
+  let q2b_reverse = v(x{$copy}.xcore.cas) - v(x{$copy}.xcore.steer)
+  meas tran q2b_reverse_{$copy} max q2b_reverse from=20n to=$&tstop
+end
+
+* ----------------------------------------------------------------------------
+* Thin-oxide devices, largest |Vgs|, |Vgd| and |Vds|, both copies, whole run
+* ----------------------------------------------------------------------------
+* Xmr is diode-connected, so its Vgs is its Vds. The drain clamps sit from
+* hdrain and mdrain to irefi, the helper's and the units' Vgd.
+foreach copy run off
+  let reference_vgs  = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.smr))
+  let multiplier_vgs = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.smm))
+  let multiplier_vds = abs(v(x{$copy}.xcore.mdrain) - v(x{$copy}.xcore.smm))
+  let multiplier_vgd = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.mdrain))
+  let helper_vgs     = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.bline))
+  let helper_vds     = abs(v(x{$copy}.xcore.hdrain) - v(x{$copy}.xcore.bline))
+  let helper_vgd     = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.hdrain))
+  foreach term reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd
+    meas tran {$term}_{$copy} max {$term} from=20n to=$&tstop
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Worst of both copies
+* ----------------------------------------------------------------------------
+foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref q2b_reverse reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd
+  let first  = {$name}_run
+  let second = {$name}_off
+  let {$name}_max = first
+  if second > first
+    let {$name}_max = second
+  end
+end
+compose by_hbt values $&vce_q1_max $&vce_q2_max $&vce_q2b_max $&vce_q3_max $&vce_q4_max $&vce_ref_max
+compose by_mos values $&reference_vgs_max $&multiplier_vgs_max $&multiplier_vds_max $&multiplier_vgd_max $&helper_vgs_max $&helper_vds_max $&helper_vgd_max
+let vce_modes = vecmax(by_hbt)
+let mos_modes = vecmax(by_mos)
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+echo "pd_current_ua = $&pd_current"
+echo "pd_current_start_ua = $&pd_current_start"
+echo "pd_current_end_ua = $&pd_current_end"
+echo "pd_current_source_off_ua = $&pd_current_off"
+if settle_found > 0
+  echo "turn_on_us = $&turn_on"
+  echo "gain_settle_us = $&gain_settle"
+end
+if turn_off_found > 0
+  echo "turn_off_us = $&turn_off"
+end
+echo "power_high_gain_mw = $&power_high"
+echo "power_low_gain_mw = $&power_low"
+echo "power_saving_low_gain_mw = $&power_saving"
+echo "vce_modes_max_v = $&vce_modes"
+echo "mos_modes_max_v = $&mos_modes"
+foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd
+  unlet value
+  let value = {$name}_max
+  echo "{$name}_modes_max_v = $&value"
+end
+echo "q2b_vbe_reverse_max_v = $&q2b_reverse_max"
+.endc
+.end
