@@ -26,6 +26,10 @@
 .param fhigh   = 5.7e9
 .param flow_edge  = 5.15e9
 .param fhigh_edge = 5.825e9
+
+* The model bench sets edges to 0 and runs the band centres alone, which
+* keeps its run near what two copies take.
+.param edges   = 1
 .param tedge   = 0.5n
 .param twindow = 1.5n
 .param tmax    = 2p
@@ -59,6 +63,7 @@
 * source EMF amplitude for an available power in dBm from 50 ohm
 .func amp(p) {sqrt(8*50*1e-3*10**(p/10))}
 
+.csparam edges       = {edges}
 .csparam f_low       = {flow}
 .csparam f_high      = {fhigh}
 .csparam f_low_edge  = {flow_edge}
@@ -109,9 +114,11 @@ Venv  envelope 0  pwl(0 0
 * ----------------------------------------------------------------------------
 Vdd    supply 0  {vdd}
 Xsup_low        supply chip_low        bench_supply
-Xsup_low_edge   supply chip_low_edge   bench_supply
 Xsup_high       supply chip_high       bench_supply
+.if (edges == 1)
+Xsup_low_edge   supply chip_low_edge   bench_supply
 Xsup_high_edge  supply chip_high_edge  bench_supply
+.endif
 
 * ----------------------------------------------------------------------------
 * Lower setting at 5.3 GHz
@@ -129,6 +136,7 @@ Xlow              rfin_low rfout_low band_low gain_low enable_low iref_low chip_
 * ----------------------------------------------------------------------------
 * Lower setting at its band edge, 5.15 GHz
 * ----------------------------------------------------------------------------
+.if (edges == 1)
 Iset_low_edge     iset_low_edge   0                 100u
 Xiref_low_edge    iset_low_edge   iref_low_edge     supply  bench_iref
 Rband_low_edge    0               band_low_edge     1k
@@ -138,6 +146,7 @@ Btone_low_edge    src_low_edge    0                 v = v(envelope)*sin(2*pi*flo
 Rsrc_low_edge     src_low_edge    rfin_low_edge     50
 Rload_low_edge    rfout_low_edge  0                 50
 Xlow_edge         rfin_low_edge rfout_low_edge band_low_edge gain_low_edge enable_low_edge iref_low_edge chip_low_edge 0 0  lna
+.endif
 
 * ----------------------------------------------------------------------------
 * Upper setting at 5.7 GHz
@@ -155,6 +164,7 @@ Xhigh             rfin_high rfout_high band_high gain_high enable_high iref_high
 * ----------------------------------------------------------------------------
 * Upper setting at its band edge, 5.825 GHz
 * ----------------------------------------------------------------------------
+.if (edges == 1)
 Iset_high_edge    iset_high_edge  0                 100u
 Xiref_high_edge   iset_high_edge  iref_high_edge    supply  bench_iref
 Rband_high_edge   supply          band_high_edge    1k
@@ -164,6 +174,7 @@ Btone_high_edge   src_high_edge   0                 v = v(envelope)*sin(2*pi*fhi
 Rsrc_high_edge    src_high_edge   rfin_high_edge    50
 Rload_high_edge   rfout_high_edge 0                 50
 Xhigh_edge        rfin_high_edge rfout_high_edge band_high_edge gain_high_edge enable_high_edge iref_high_edge chip_high_edge 0 0  lna
+.endif
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -177,12 +188,14 @@ Xhigh_edge        rfin_high_edge rfout_high_edge band_high_edge gain_high_edge e
 .save v(envelope)
 +     v(rfout_low) v(chip_low) v(xlow.emit) v(xlow.tank) v(xlow.xcore.gate)
 +     v(xlow.xcore.cas) v(xlow.xcore.fout) v(xlow.xcore.sink) v(xlow.xcore.rcol) v(xlow.xcore.remit)
-+     v(rfout_low_edge) v(chip_low_edge) v(xlow_edge.emit) v(xlow_edge.tank) v(xlow_edge.xcore.gate)
-+     v(xlow_edge.xcore.cas) v(xlow_edge.xcore.fout) v(xlow_edge.xcore.sink) v(xlow_edge.xcore.rcol) v(xlow_edge.xcore.remit)
 +     v(rfout_high) v(chip_high) v(xhigh.emit) v(xhigh.tank) v(xhigh.xcore.gate)
 +     v(xhigh.xcore.cas) v(xhigh.xcore.fout) v(xhigh.xcore.sink) v(xhigh.xcore.rcol) v(xhigh.xcore.remit)
+.if (edges == 1)
+.save v(rfout_low_edge) v(chip_low_edge) v(xlow_edge.emit) v(xlow_edge.tank) v(xlow_edge.xcore.gate)
++     v(xlow_edge.xcore.cas) v(xlow_edge.xcore.fout) v(xlow_edge.xcore.sink) v(xlow_edge.xcore.rcol) v(xlow_edge.xcore.remit)
 +     v(rfout_high_edge) v(chip_high_edge) v(xhigh_edge.emit) v(xhigh_edge.tank) v(xhigh_edge.xcore.gate)
 +     v(xhigh_edge.xcore.cas) v(xhigh_edge.xcore.fout) v(xhigh_edge.xcore.sink) v(xhigh_edge.xcore.rcol) v(xhigh_edge.xcore.remit)
+.endif
 
 .control
 set num_threads=1
@@ -190,6 +203,12 @@ run
 
 echo > compression.txt
 echo > compression_stress.txt
+
+if edges > 0
+  set sweeps = ( low low_edge high high_edge )
+else
+  set sweeps = ( low high )
+end
 
 * ----------------------------------------------------------------------------
 * Fundamental over whole periods at the end of each step
@@ -199,7 +218,7 @@ echo > compression_stress.txt
 * each step measures under its own names and clears the results it reuses.
 let amplitude = 0
 let gain      = 0
-foreach sweep low low_edge high high_edge
+foreach sweep $sweeps
   let freq    = f_{$sweep}
   let out_cos = v(rfout_{$sweep})*cos(2*pi*freq*time)
   let out_sin = v(rfout_{$sweep})*sin(2*pi*freq*time)
@@ -226,7 +245,7 @@ end
 * undefined, so the table gets a line that cannot be read.
 * The first step is read from the end of its ramp, because the initial
 * solution rings for about 0.1 ns (Q2 read 2.5 V there at ff_cold).
-foreach sweep low low_edge high high_edge
+foreach sweep $sweeps
   let q1           = v(x{$sweep}.xcore.cas) - v(x{$sweep}.emit)
   let q2           = v(x{$sweep}.tank) - v(x{$sweep}.xcore.cas)
   let q2b          = v(chip_{$sweep}) - v(x{$sweep}.xcore.cas)

@@ -114,15 +114,16 @@ def worst_point(outcomes):
     return min(points + bounds), False
 
 
-def figures(sweeps, low_gain=False):
-    """Figures of every sweep, and the worst 1-dB point of each setting.
+def figures(sweeps, low_gain=False, expected=tuple(SWEEPS)):
+    """Figures of the expected sweeps, and the worst 1-dB point of each setting.
 
     In high gain a sweep without a 1-dB point is an error. In low gain its
     last level and the gain's fall there are printed instead.
     """
     result, errors = {}, []
     outcomes = {setting: [] for setting in SETTINGS}
-    for sweep, setting in SWEEPS.items():
+    for sweep in expected:
+        setting = SWEEPS[sweep]
         points = sweeps.get(sweep)
         if not points:
             errors.append(f"{sweep}: no levels")

@@ -244,10 +244,19 @@ def two_tone_iip3_dbm(time, values, tones, tone_dbm, start=TWO_TONE_START, windo
 # Decks
 # ----------------------------------------------------------------------------
 
-def transistor_deck(deck, header, netlist):
-    """A bench deck with signoff's header and cells in place of its own core."""
+def transistor_deck(deck, header, netlist, parameters=None):
+    """A bench deck with signoff's header and cells in place of its own core.
+
+    parameters gives new values to .param lines of the deck, each of which
+    must be there.
+    """
+    parameters = dict(parameters or {})
     lines = []
     for line in Path(deck).read_text().splitlines():
+        match = re.match(r"\.param\s+(\w+)\s*=", line)
+        if match and match.group(1) in parameters:
+            lines.append(f".param {match.group(1)} = {parameters.pop(match.group(1))}")
+            continue
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if not match:
             lines.append(line)
@@ -259,6 +268,8 @@ def transistor_deck(deck, header, netlist):
             lines.append(f".include {(Path(deck).parent / name).resolve()}")
     if f".include {netlist}" not in lines:
         raise MeasureError(f"{deck}: does not include lna_core.sp")
+    if parameters:
+        raise MeasureError(f"{deck}: no .param {', '.join(parameters)}")
     return "\n".join(lines) + "\n"
 
 
@@ -308,8 +319,9 @@ def run(root, folder, header, netlist, vdd):
     # 1. transistors
     simulate(transistor_deck(root / "benches/sp.sp", header, netlist), "sp.sp", folder)
     networks = {setting: sp.read_network(folder / f"lna_{setting}.s2p") for setting in SETTINGS}
+    # the band centres alone, the sweeps that the fit reads
     deck = root / "benches/compression.sp"
-    simulate(transistor_deck(deck, header, netlist), "compression.sp", folder)
+    simulate(transistor_deck(deck, header, netlist, {"edges": 0}), "compression.sp", folder)
     sweeps = compression.read_table(folder / compression.TABLE)
     tone_hz = {"low": deck_parameter(deck, "flow"), "high": deck_parameter(deck, "fhigh")}
 
@@ -356,7 +368,7 @@ def run(root, folder, header, netlist, vdd):
     result["cin_ff"] = ports["cin"] * 1e15
     result["rout_ohm"] = ports["rout"]
     result["l_nh"] = TANK_L * 1e9
-    points, errors = compression.figures(sweeps)
+    points, errors = compression.figures(sweeps, expected=SETTINGS)
     result.update(points)
     return result, errors
 

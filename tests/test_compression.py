@@ -308,3 +308,29 @@ def test_missing_stress_fails(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "p1db_low_dbm = " in out
     assert "vce_max_input_v" not in out
+
+
+# ----------------------------------------------------------------------------
+# The model bench's copy of the deck
+# ----------------------------------------------------------------------------
+
+def test_band_centres_alone():
+    table = compression.read_table(CASES / "compression_known.txt")
+    centres = {sweep: table[sweep] for sweep in ("low", "high")}
+    result, errors = compression.figures(centres, expected=("low", "high"))
+    assert errors == []
+    assert result["p1db_low_worst_dbm"] == pytest.approx(-21.034, abs=1e-3)
+    assert result["p1db_high_worst_dbm"] == pytest.approx(-18.174, abs=1e-3)
+    assert "p1db_low_edge_dbm" not in result
+
+
+def test_model_deck_drops_the_edges(tmp_path):
+    from measure import model
+    deck = Path(__file__).parent.parent / "benches" / "compression.sp"
+    text = model.transistor_deck(deck, "header.spice", "netlist.spice", {"edges": 0})
+    assert ".param edges = 0" in text.splitlines()
+    assert ".param edges   = 1" not in text
+    assert model.deck_parameter(deck, "flow") == 5.3e9
+    assert model.deck_parameter(deck, "fhigh") == 5.7e9
+    with pytest.raises(model.MeasureError, match="no .param stages"):
+        model.transistor_deck(deck, "header.spice", "netlist.spice", {"stages": 2})
