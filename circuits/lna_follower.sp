@@ -21,8 +21,9 @@ Xclv  tank shift  cap_cmim w=30u l=30u          ; 1.35 pF, carries the tank swin
 Xrsk  shift skoff vss  rppd w=0.5u l=11u b=2    ; 18 kohm, 0.1 mA sink
 Xnsk  skoff enable vss vss  sg13_hv_nmos w=2u l=0.45u ng=1
 +     as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpsh  shift enb vss vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; holds Q3 off in power-down
+Xpsh  pshd enb vss vss  sg13_hv_nmos w=1u l=0.45u ng=1   ; holds Q3 off in power-down
 +     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrps  shift pshd vss  rppd w=0.5u l=15.7u b=5  ; 50 kohm, keeps the switch's wiring off the RF node
 
 * follower, 6 emitters near 1.15 mA each
 Xrs3  shift fbase vss  rppd w=8u l=0.5u         ; 25 ohm, base stopper against negative resistance
@@ -75,7 +76,8 @@ Xnfb  fboff enable vss vss  sg13_hv_nmos w=2u l=0.45u ng=1
 * power-down rest
 * With Q3 and Q4 off, the divider holds fout near its rest voltage, so
 * neither sees more than 1.1 V.
-Xrdu  vdd fout vss  rppd w=0.5u l=64u b=19      ; 0.66 Mohm
-Xrdd  fout vss vss  rppd w=0.5u l=71u b=19      ; 0.73 Mohm, 1.5 uA with Xrdu
+Xrdu  vdd fhold vss  rppd w=0.5u l=64u b=19     ; 0.66 Mohm
+Xrdd  fhold vss vss  rppd w=0.5u l=71u b=19     ; 0.73 Mohm, 1.5 uA with Xrdu
+Xrdt  fhold fout vss  rppd w=0.5u l=15.7u b=5   ; 50 kohm, keeps the divider's wiring off the output
 
 .ends lna_follower

@@ -18,6 +18,7 @@ import pya
 # drawn in one merged well.
 
 NPN5 = {"Nx": 5}
+NPN2 = {"Nx": 2}
 MIM50 = {"w": "50u", "l": "50u"}
 MIM70 = {"w": "70u", "l": "70u"}
 
@@ -29,8 +30,10 @@ def rppd(w, l, b=0):
 DEVICES = [
     # band 1, plates tabbed up
     ("xcin",       "cmim",    {"w": "40u", "l": "40u"},    ("rfin", "lbin"),           "caps"),
-    *[("xbia.xcc" + s, "cmim", MIM50,                      ("iref", "vss"),            "caps")
+    *[("xbia.xcc" + s, "cmim", MIM50,                      ("irefi", "vss"),           "caps")
       for s in "abcd"],
+    ("xbia.xcg",   "cmim",    {"w": "36u", "l": "36u"},    ("cgate", "irefi"),         "caps"),
+    ("xcas.xcsb",  "cmim",    {"w": "36u", "l": "36u"},    ("steer", "vdd"),           "caps"),
     ("xbia.xcbr",  "cmim",    {"w": "25u", "l": "25u"},    ("bline", "rbase"),         "caps"),
     ("xfol.xcb4",  "cmim",    MIM50,                       ("sbase", "vss"),           "caps"),
     # band 2, pins down and up, the input's parts at the coil pins
@@ -39,23 +42,85 @@ DEVICES = [
     ("xbia.xrbr",  "rppd",    rppd("0.5u", "24.6u"),       ("bline", "rbase"),         "parts"),
     ("xfol.xrb4",  "rppd",    rppd("0.5u", "2.79u"),       ("bline", "sbase"),         "parts"),
     ("xbia.xrer",  "rppd",    rppd("50u", "0.5u"),         ("vss", "remit"),           "parts"),
+    ("xcas.xrhc",  "rppd",    rppd("0.5u", "15.7u", 5),    ("hold", "cas"),            "parts"),
     ("xbia.xmr",   "nmos",    {"w": "40u", "l": "2u", "ng": "4"},
-                                                           ("iref", "iref", "smr"),    "parts"),
+                                                           ("irefi", "irefi", "smr"),  "parts"),
     ("xbia.xrsr",  "rppd",    rppd("1u", "5.5u"),          ("smr", "rcol"),            "parts"),
     *[line for s in "abcdef" for line in (
         ("xbia.xmm" + s, "nmos", {"w": "40u", "l": "2u", "ng": "4"},
-                                                           ("mdrain", "iref", "smm"),  "parts"),
+                                                           ("mdrain", "irefi", "smm"), "parts"),
         ("xbia.xrs" + s, "rppd", rppd("1u", "5.5u"),       ("smm", "rcol"),            "parts"))],
-    ("xbia.xmda",  "nmos",    {"w": "8u", "l": "0.3u", "ng": "4"},
-                                                           ("mdrain", "mdrain", "iref"), "parts"),
-    ("xbia.xrmd",  "rppd",    rppd("2u", "8u"),            ("vdd", "mdrain"),          "parts"),
-    ("xbia.xrk",   "rppd",    rppd("0.5u", "57u", 19),     ("vdd", "iref"),            "parts"),
-    ("xbia.xrhd",  "rppd",    rppd("0.5u", "15u"),         ("vdd", "hdrain"),          "parts"),
+    ("xbia.xrmd",  "rppd",    rppd("2u", "3.5u"),          ("ftop", "mtop"),           "parts"),
     ("xbia.xmh",   "nmos",    {"w": "20u", "l": "0.5u", "ng": "8"},
-                                                           ("hdrain", "iref", "bline"), "parts"),
-    ("xbia.xmc",   "nmos",    {"w": "4u", "l": "0.3u", "ng": "2"},
-                                                           ("hdrain", "hdrain", "iref"), "parts"),
+                                                           ("hdrain", "irefi", "bline"), "parts"),
     ("xbia.xrbl",  "rppd",    rppd("0.5u", "15.9u"),       ("bline", "vss"),           "parts"),
+    # power-down switches, the multiplier's cascode and the dividers
+    ("xbia.xinp",  "pmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("bias_enb", "enable", "vdd", "vdd"), "parts"),
+    ("xbia.xinn",  "nmosHV",  {"w": "0.5u", "l": "0.45u", "ng": "1"},
+                                                           ("bias_enb", "enable", "vss"), "parts"),
+    ("xbia.xsp",   "pmosHV",  {"w": "40u", "l": "0.45u", "ng": "4"},
+                                                           ("irefi", "bias_enb", "iref", "vdd"), "parts"),
+    ("xbia.xpd",   "nmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("irefi", "bias_enb", "vss"), "parts"),
+    ("xbia.xmg",   "nmos",    {"w": "1u", "l": "8u", "ng": "1"},
+                                                           ("cgate", "cgate", "irefi"), "parts"),
+    ("xbia.xmk",   "nmos",    {"w": "75u", "l": "1u", "ng": "6"},
+                                                           ("mtop", "cgate", "mdrain"), "parts"),
+    ("xbia.xhk",   "nmos",    {"w": "20u", "l": "1u", "ng": "2"},
+                                                           ("htop", "cgate", "hdrain"), "parts"),
+    ("xbia.xrhd",  "rppd",    rppd("0.5u", "3.9u"),        ("ftop", "htop"),           "parts"),
+    ("xbia.xsd",   "pmosHV",  {"w": "40u", "l": "0.45u", "ng": "4"},
+                                                           ("ftop", "fenb", "vdd", "vdd"), "parts"),
+    ("xbia.xnf",   "nmosHV",  {"w": "2u", "l": "1u", "ng": "1"},
+                                                           ("fenb", "irefi", "fsen"),  "parts"),
+    ("xbia.xnfe",  "nmosHV",  {"w": "2u", "l": "0.45u", "ng": "1"},
+                                                           ("fsen", "enable", "vss"),  "parts"),
+    ("xbia.xpfe",  "pmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("fenb", "enable", "vdd", "vdd"), "parts"),
+    ("xbia.xrfu",  "rppd",    rppd("0.5u", "48u", 9),      ("vdd", "fenb"),            "parts"),
+    ("xbia.xsk",   "pmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("ktop", "bias_enb", "vdd", "vdd"), "parts"),
+    ("xbia.xrk",   "rppd",    rppd("0.5u", "57u", 19),     ("ktop", "cgate"),          "parts"),
+    # cascode's switches, bleed and power-down divider
+    ("xcas.xsc2",  "pmosHV",  {"w": "40u", "l": "0.4u", "ng": "8"},
+                                                           ("cfeed", "disable", "vdd", "vdd"), "parts"),
+    ("xcas.xrlg",  "rppd",    rppd("0.5u", "15.7u", 5),    ("cbase", "lower"),         "parts"),
+    ("xcas.xslg",  "nmosHV",  {"w": "2u", "l": "0.45u", "ng": "1"},
+                                                           ("lower", "low_gain", "vss"), "parts"),
+    ("xcas.xsst",  "pmosHV",  {"w": "40u", "l": "0.4u", "ng": "8"},
+                                                           ("steer", "high_gain", "cbase", "vdd"), "parts"),
+    ("xcas.xsog",  "nmosHV",  {"w": "2u", "l": "0.45u", "ng": "1"},
+                                                           ("steer", "high_gain", "vss"), "parts"),
+    ("xcas.xsoe",  "nmosHV",  {"w": "2u", "l": "0.45u", "ng": "1"},
+                                                           ("steer", "disable", "vss"), "parts"),
+    ("xcas.xsbl",  "nmosHV",  {"w": "10u", "l": "0.45u", "ng": "2"},
+                                                           ("bleed", "enable", "vss"), "parts"),
+    ("xcas.xrht",  "rppd",    rppd("0.5u", "48u", 39),     ("vdd", "hold"),            "parts"),
+    ("xcas.xrhb",  "rppd",    rppd("0.5u", "48u", 39),     ("hold", "vss"),            "parts"),
+    ("xcas.xihp",  "pmosHV",  {"w": "2u", "l": "0.4u", "ng": "1"},
+                                                           ("high_gain", "low_gain", "vdd", "vdd"), "parts"),
+    ("xcas.xihn",  "nmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("high_gain", "low_gain", "vss"), "parts"),
+    ("xcas.xidp",  "pmosHV",  {"w": "2u", "l": "0.4u", "ng": "1"},
+                                                           ("disable", "enable", "vdd", "vdd"), "parts"),
+    ("xcas.xidn",  "nmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("disable", "enable", "vss"), "parts"),
+    # follower's switches and power-down divider
+    ("xfol.xinp",  "pmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("fol_enb", "enable", "vdd", "vdd"), "parts"),
+    ("xfol.xinn",  "nmosHV",  {"w": "0.5u", "l": "0.45u", "ng": "1"},
+                                                           ("fol_enb", "enable", "vss"), "parts"),
+    ("xfol.xnsk",  "nmosHV",  {"w": "2u", "l": "0.45u", "ng": "1"},
+                                                           ("skoff", "enable", "vss"), "parts"),
+    ("xfol.xpsh",  "nmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+                                                           ("pshd", "fol_enb", "vss"), "parts"),
+    ("xfol.xpsb",  "nmosHV",  {"w": "2u", "l": "0.45u", "ng": "1"},
+                                                           ("sbase", "fol_enb", "vss"), "parts"),
+    ("xfol.xnfb",  "nmosHV",  {"w": "2u", "l": "0.45u", "ng": "1"},
+                                                           ("fboff", "enable", "vss"), "parts"),
+    ("xfol.xrdu",  "rppd",    rppd("0.5u", "64u", 19),     ("vdd", "fhold"),           "parts"),
+    ("xfol.xrdd",  "rppd",    rppd("0.5u", "71u", 19),     ("fhold", "vss"),           "parts"),
     # band 3, the matching row in this order
     *[("xcas.xq1" + s, "npn13G2", NPN5,                    ("cas", "base", "emit"),    "row")
       for s in "abcdefgh"],
@@ -64,18 +129,25 @@ DEVICES = [
     *[("xfol.xq4" + s, "npn13G2", NPN5,                    ("sink", "sbase", "vss"),   "row")
       for s in "abcdefghijklm"],
     # band 4, after the varactor's merged well
-    ("xcas.xq2",   "npn13G2", {"Nx": 4},                   ("tank", "cbase", "cas"),   "top"),
-    ("xcas.xrcb",  "rppd",    rppd("0.5u", "27u"),         ("cas", "vss"),             "top"),
-    ("xfol.xrlv",  "rppd",    rppd("0.5u", "1.7u"),        ("tank", "shift"),          "top"),
+    *[("xcas.xq2_" + s, "npn13G2", NPN2,                  ("tank", "cbase", "cas"),   "top")
+      for s in "12"],
+    *[("xcas.xq2b_" + s, "npn13G2", NPN2,                 ("vdd", "steer", "cas"),    "top")
+      for s in ("1", "2", "3", "4", "5", "6", "7", "8", "9", "10")],
+    ("xcas.xrcb",  "rppd",    rppd("0.5u", "26u"),         ("cas", "bleed"),           "top"),
+    ("xfol.xsl",   "pmosHV",  {"w": "12u", "l": "0.45u", "ng": "4"},
+                                                           ("lvtop", "fol_enb", "tank", "vdd"), "top"),
+    ("xfol.xrlv",  "rppd",    rppd("0.5u", "0.5u"),        ("lvtop", "shift"),         "top"),
     ("xfol.xclv",  "cmim",    {"w": "30u", "l": "30u"},    ("tank", "shift"),          "top"),
-    ("xfol.xrsk",  "rppd",    rppd("0.5u", "11u", 2),      ("shift", "vss"),           "top"),
+    ("xfol.xrsk",  "rppd",    rppd("0.5u", "11u", 2),      ("shift", "skoff"),         "top"),
+    ("xfol.xrps",  "rppd",    rppd("0.5u", "15.7u", 5),    ("shift", "pshd"),          "top"),
     ("xfol.xrs3",  "rppd",    rppd("8u", "0.5u"),          ("shift", "fbase"),         "top"),
     ("xfol.xq3",   "npn13G2", {"Nx": 6},                   ("vdd", "fbase", "fout"),   "top"),
-    ("xcas.xrc2",  "rppd",    rppd("0.5u", "3.6u"),        ("vdd", "cbase"),           "top"),
+    ("xcas.xrc2",  "rppd",    rppd("0.5u", "3.3u"),        ("cfeed", "cbase"),         "top"),
     ("xcas.xrd2",  "rppd",    rppd("0.5u", "15.7u", 5),    ("cbase", "vss"),           "top"),
     ("xcas.xcc2",  "cmim",    {"w": "25u", "l": "25u"},    ("cbase", "vdd"),           "top"),
     ("xfol.xrc4",  "rppd",    rppd("10u", "0.5u"),         ("sink", "fout"),           "top"),
-    ("xfol.xrfb",  "rppd",    rppd("0.5u", "27u"),         ("vss", "fout"),            "top"),
+    ("xfol.xrdt",  "rppd",    rppd("0.5u", "15.7u", 5),    ("fout", "fhold"),          "top"),
+    ("xfol.xrfb",  "rppd",    rppd("0.5u", "27u"),         ("fboff", "fout"),          "top"),
     ("xfol.xrout", "rppd",    rppd("12u", "0.6u"),         ("fout", "ocap"),           "top"),
     ("xfol.xcout", "cmim",    {"w": "45u", "l": "45u"},    ("ocap", "rfout"),          "top"),
     ("xfol.xrbl",  "rppd",    rppd("0.5u", "1u"),          ("rfout", "vss"),           "top"),
@@ -105,15 +177,21 @@ for index, name in enumerate(band("row")):
 ROW_ORDER += ["dummy", "tie"]
 PARTS_ORDER = ["tie"]
 for index, name in enumerate(band("parts")):
+    # a transistor keeps its N+ within reach of a substrate tie on either side
+    mos = {row[0]: row[1] for row in DEVICES}[name] in ("nmos", "nmosHV", "pmosHV")
+    if mos and PARTS_ORDER[-1] != "tie" and index > 12:
+        PARTS_ORDER.append("tie")
     PARTS_ORDER += [name, "tie"] if index % 3 == 2 else [name]
+    if mos and PARTS_ORDER[-1] != "tie" and index > 12:
+        PARTS_ORDER.append("tie")
 PARTS_ORDER += [] if PARTS_ORDER[-1] == "tie" else ["tie"]
 CAPS_ORDER = band("caps")
 TOP_ORDER = ["varactor"] + band("top")
 
-PORTS = ["rfin", "lbin", "base", "emit", "tank", "rfout", "band", "iref", "vdd", "vss"]
+PORTS = ["rfin", "lbin", "base", "emit", "tank", "rfout", "band", "low_gain", "enable", "iref", "vdd", "vss"]
 PORT_CHANNEL = {"rfin": "ch1", "lbin": "ch1", "rfout": "ch3", "iref": "ch1",
                 "base": "ch2", "emit": "ch2", "band": "ch2",
-                "tank": "ch3", "vdd": "ch4", "vss": "ch4"}
+                "tank": "ch3", "vdd": "ch4", "vss": "ch4", "low_gain": "ch1", "enable": "ch1"}
 RIGHT_PORTS = {"rfout", "band"}  # on the far side from the coils
 
 # ----------------------------------------------------------------------------
@@ -133,7 +211,7 @@ WIDE_DROP = 2.0
 TRUNK = 1.0             # Metal4 trunk width
 TAB = 4.0               # capacitor plate tab length
 BAND_GAP = 3.0          # devices to the channel
-LEFT = 30.0             # pins at x = 0, left trunks, then devices
+LEFT = 80.0             # pins at x = 0, left trunks, then devices
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
@@ -456,7 +534,7 @@ for name in PARTS_ORDER:
     box = cell.dbbox()
     if kind in MOS:
         # a small switch still needs room for its gate, source and body drops
-        x += max(0.0, 4.0 - box.width())
+        x += max(0.0, 4.0 - box.width()) + (5.0 if kind in THICK else 0.0)
         origin_x = x + 2.0 - box.left
         draw, drops = helper(cell, origin_x, int(params["ng"]), nets[:3])
         deferred["parts"].append(lambda y0, draw=draw: draw(y0 + 2.0))
@@ -746,11 +824,45 @@ def top_part(name, x, band="top", channel="ch3"):
     return ops, max(x + box.width(), high_x + 0.5) + 4.0, origin_y + box.top + 2.0
 
 
+def top_mos(name, x):
+    """A switch in the top band: every pin drops into channel 3 below, the
+    drain down the device's right side, so that its nets stay short."""
+    _, kind, params, nets, _ = by_name[name]
+    cell = pcell(kind, params)
+    box = cell.dbbox()
+    x += 2.0
+    origin_x = x + 2.0 - box.left
+    lift = 4.5
+    draw, drops = helper(cell, origin_x, int(params["ng"]), nets[:3])
+    ops = [lambda y0: draw(y0 + lift), lambda y0: thick_oxide(origin_x, y0 + lift, box)]
+    tie_x = right = origin_x + box.right + 0.8
+    if kind == "pmosHV":
+        ops.append(lambda y0: well_tie(origin_x, tie_x, y0 + lift, box))
+        drops.append(("ch3", nets[3], tie_x + 0.5, box.top - 1.1, -2.5))
+        right += 2.0
+    (_, source, source_x, source_y, _), (_, drain, _, drain_y, _), (_, gate, gate_x, gate_y, _) = drops[:3]
+    # the drain and the body come down on Metal2 from a via at their pins
+    drain_x = right + 0.8
+    ops.append(lambda y0: (rect("Metal1", origin_x + 0.5, y0 + lift + drain_y - 0.4,
+                                drain_x + 0.4, y0 + lift + drain_y),
+                           via("Metal1", "Metal2", drain_x, y0 + lift + drain_y - 0.2)))
+    want("ch3", "top", source, source_x, lift + source_y, lift - 2.5)
+    want("ch3", "top", gate, gate_x, lift + gate_y, lift - 2.0)
+    want("ch3", "top", drain, drain_x, lift + drain_y - 0.2, lift + drain_y - 0.2, metal1=False)
+    if kind == "pmosHV":
+        _, body, body_x, body_y, _ = drops[3]
+        ops.append(lambda y0: via("Metal1", "Metal2", body_x, y0 + lift + body_y + 0.4, 2, 2))
+        want("ch3", "top", body, body_x, lift + body_y + 0.4, lift + body_y + 0.4, metal1=False)
+    return ops, drain_x + 4.0, lift + box.top + 2.0
+
+
 top_height = 0.0
 x = LEFT
 for name in TOP_ORDER:
     if name == "varactor":
         ops, x_next, height = varactor(x + 6.0)
+    elif by_name[name][1] in MOS:
+        ops, x_next, height = top_mos(name, x)
     elif by_name[name][1] == "npn13G2":
         ops, x_next, height = top_npn(name, x)
     else:
