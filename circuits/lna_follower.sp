@@ -10,15 +10,14 @@ Xinp  enb enable vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1
 Xinn  enb enable vss vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 +     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* base feed, 0.13 V below the tank
-* The hv PMOS is weak, near 0.7 kohm at this size, so its channel takes most
-* of the feed's drop and Xrlv is the shortest the PCell draws. Its gate and
-* junctions put some 20 fF on the tank.
-Xsl   lvtop enb tank vdd  sg13_hv_pmos w=12u l=0.45u ng=4 ; feed switch
-+     as=1.7p ad=1.7p ps=14.8u pd=14.8u
-Xrlv  lvtop shift vss  rppd w=0.5u l=0.5u       ; 0.33 kohm, with Xsl drops the sink current and Q3's base current
-Xclv  tank shift  cap_cmim w=30u l=30u          ; 1.35 pF, carries the tank swing past Xrlv
-Xrsk  shift skoff vss  rppd w=0.5u l=11u b=2    ; 18 kohm, 0.1 mA sink
+* base feed, about 0.13 V below the tank
+* The switch's channel is the feed's resistor. Its gate capacitance hangs on
+* the tank through the channel's resistance, a lossy load that grows with its
+* width: at 12 um with a 0.33 kohm resistor it cost 0.5 dB of gain.
+Xsl   shift enb tank vdd  sg13_hv_pmos w=4u l=0.4u ng=2   ; feed switch, 1.1 kohm on, drops the sink and base currents
++     as=0.76p ad=0.56p ps=5.52u pd=3.12u
+Xclv  tank shift  cap_cmim w=30u l=30u          ; 1.35 pF, carries the tank swing past the switch
+Xrsk  shift skoff vss  rppd w=0.5u l=18u b=2    ; 29 kohm, 65 uA sink
 Xnsk  skoff enable vss vss  sg13_hv_nmos w=2u l=0.45u ng=1
 +     as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpsh  pshd enb vss vss  sg13_hv_nmos w=1u l=0.45u ng=1   ; holds Q3 off in power-down

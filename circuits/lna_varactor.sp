@@ -8,7 +8,7 @@
 * schematic and on the flat extracted core.
 
 * ----------------------------------------------------------------------------
-* Switched capacitor, 120 fingers
+* Switched capacitor, 117 fingers
 * ----------------------------------------------------------------------------
 * Inverted with the gate at 0 V (5.0 fF a finger), depleted with it at VDD
 * (2.5 fF). Single 2 um fingers, because the kit's RF model lumps the gate
@@ -134,16 +134,9 @@ Xs114  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0
 Xs115  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xs116  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xs117  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs118  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs119  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs120  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs121  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs122  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs123  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs124  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
-* Fixed capacitor, 128 fingers, always inverted
+* Fixed capacitor, 108 fingers, always inverted
 * ----------------------------------------------------------------------------
 * Oxide capacitance, so the tank centres track the MOS corner. One more fixed
 * finger moves the lower centre down by 10 MHz and the upper one by 14 MHz.
@@ -255,8 +248,6 @@ Xf105  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0
 Xf106  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xf107  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xf108  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xf109  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xf110  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * gate feed and bypass
 Xrg   band gate vss  rppd w=0.5u l=19u       ; 10 kohm, keeps the band pin off the tank

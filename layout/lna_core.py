@@ -134,11 +134,10 @@ DEVICES = [
     *[("xcas.xq2b_" + s, "npn13G2", NPN2,                 ("vdd", "steer", "cas"),    "top")
       for s in ("1", "2", "3", "4", "5", "6", "7", "8", "9", "10")],
     ("xcas.xrcb",  "rppd",    rppd("0.5u", "26u"),         ("cas", "bleed"),           "top"),
-    ("xfol.xsl",   "pmosHV",  {"w": "12u", "l": "0.45u", "ng": "4"},
-                                                           ("lvtop", "fol_enb", "tank", "vdd"), "top"),
-    ("xfol.xrlv",  "rppd",    rppd("0.5u", "0.5u"),        ("lvtop", "shift"),         "top"),
+    ("xfol.xsl",   "pmosHV",  {"w": "4u", "l": "0.4u", "ng": "2"},
+                                                           ("shift", "fol_enb", "tank", "vdd"), "top"),
     ("xfol.xclv",  "cmim",    {"w": "30u", "l": "30u"},    ("tank", "shift"),          "top"),
-    ("xfol.xrsk",  "rppd",    rppd("0.5u", "11u", 2),      ("shift", "skoff"),         "top"),
+    ("xfol.xrsk",  "rppd",    rppd("0.5u", "18u", 2),      ("shift", "skoff"),         "top"),
     ("xfol.xrps",  "rppd",    rppd("0.5u", "15.7u", 5),    ("shift", "pshd"),          "top"),
     ("xfol.xrs3",  "rppd",    rppd("8u", "0.5u"),          ("shift", "fbase"),         "top"),
     ("xfol.xq3",   "npn13G2", {"Nx": 6},                   ("vdd", "fbase", "fout"),   "top"),
@@ -162,8 +161,8 @@ DEVICES = [
       for s in "efgh"],
 ]
 
-SWITCHED = 124                  # xvar.xs001 .., gate on "gate"
-FIXED = 110                     # xvar.xf001 .., gate on vss
+SWITCHED = 117                  # xvar.xs001 .., gate on "gate"
+FIXED = 108                     # xvar.xf001 .., gate on vss
 FINGER = {"w": "2u", "l": "0.4u", "ng": "1"}
 
 
@@ -211,7 +210,7 @@ WIDE_DROP = 2.0
 TRUNK = 1.0             # Metal4 trunk width
 TAB = 4.0               # capacitor plate tab length
 BAND_GAP = 3.0          # devices to the channel
-LEFT = 80.0             # pins at x = 0, left trunks, then devices
+LEFT = 40.0             # pins at x = 0, left trunks, then devices
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
@@ -919,12 +918,17 @@ shared = sorted({net for s in spans.values() for net in s
                  if sum(net in other for other in spans.values()) > 1},
                 key=lambda net: (net not in WIDE, net))
 centre_x = right_edge / 2
+# The signal and bias nets keep their trunks left, near the coil pins; the
+# mode switches' control nets take theirs on the far side.
+LEFT_TRUNKS = {"rfin", "lbin", "base", "emit", "tank", "cas", "iref", "irefi", "bline", "rcol", "remit",
+               "hdrain", "mdrain", "smm", "smr", "rbase", "sbase", "shift", "fout", "sink", "gate", "cbase"}
 trunk_x = {}
 left_x, right_x = LEFT - 4.0, right_edge
 for net in shared:
     width = WIDE.get(net, TRUNK)
     start = min(spans[name][net][0] for name in spans if net in spans[name])
-    sides = ["left", "right"] if net in ("vdd", "vss") else ["left" if start < centre_x else "right"]
+    near = start < centre_x and net in LEFT_TRUNKS
+    sides = ["left", "right"] if net in ("vdd", "vss") else ["left" if near else "right"]
     trunk_x[net] = []
     for side in sides:
         if side == "left":
