@@ -76,24 +76,24 @@ Rload_off   rfout_off  0          50
 Xoff        rfin_off rfout_off band_off gain_off enable_off iref_off chip_off 0 0  lna
 
 * ----------------------------------------------------------------------------
-* Copies of Rc4 and Rlv at the same corner, for Q4's and Q2's currents
+* Copies of Rc4 and Rsk at the same corner, for Q4's and Q2's currents
 * ----------------------------------------------------------------------------
 Irc4  0      rc4    1m
 Xrc4  rc4    0 0    rppd w=10u l=0.5u
-Irlv  0      rlv    100u
-Xrlv  rlv    0 0    rppd w=0.5u l=1.7u
+Irsk  0      rsk    10u
+Xrsk  rsk    0 0    rppd w=0.5u l=18u b=2
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 .tran 1n {tstop} 0 {tmax}
 
-.save v(supply) v(rc4) v(rlv) i(vsen_run) i(vsen_off) i(vpin_run) i(vpin_off)
+.save v(supply) v(rc4) v(rsk) i(vsen_run) i(vsen_off) i(vpin_run) i(vpin_off)
 +     v(enable_run) v(gain_run) v(chip_run) v(chip_off)
 +     @r.xrun.xle.r2[i] @r.xrun.xld.r2[i]
 +     v(xrun.emit) v(xrun.tank) v(xoff.emit) v(xoff.tank)
 +     v(xrun.xcore.cas) v(xrun.xcore.fout) v(xrun.xcore.sink) v(xrun.xcore.rcol) v(xrun.xcore.remit)
-+     v(xrun.xcore.shift) v(xrun.xcore.steer) v(xrun.xcore.bline) v(xrun.xcore.hdrain)
++     v(xrun.xcore.shift) v(xrun.xcore.skoff) v(xrun.xcore.steer) v(xrun.xcore.bline) v(xrun.xcore.hdrain)
 +     v(xrun.xcore.mdrain) v(xrun.xcore.smm) v(xrun.xcore.irefi) v(xrun.xcore.smr)
 +     v(xoff.xcore.cas) v(xoff.xcore.fout) v(xoff.xcore.sink) v(xoff.xcore.rcol) v(xoff.xcore.remit)
 +     v(xoff.xcore.steer) v(xoff.xcore.bline) v(xoff.xcore.hdrain)
@@ -156,11 +156,12 @@ end
 * Mirror currents, turn-on and the gain step
 * ----------------------------------------------------------------------------
 * Q1 is read in its emitter coil's DC resistance, Q4 from the drop across
-* Rc4, and Q2 in the tank coil's DC resistance less the follower's base feed
-* through Rlv.
+* Rc4, and Q2 in the tank coil's DC resistance less the follower's sink
+* current through Rsk. The feed also carries Q3's base current, about 20 uA,
+* which the gain step does not move.
 let q1 = @r.xrun.xle.r2[i]
 let q4 = (v(xrun.xcore.fout) - v(xrun.xcore.sink))*1m/v(rc4)
-let q2 = @r.xrun.xld.r2[i] - (v(xrun.tank) - v(xrun.xcore.shift))*100u/v(rlv)
+let q2 = @r.xrun.xld.r2[i] - (v(xrun.xcore.shift) - v(xrun.xcore.skoff))*10u/v(rsk)
 
 meas tran q1_on  avg q1 from=$&high_from to=$&tgain
 meas tran q4_on  avg q4 from=$&high_from to=$&tgain

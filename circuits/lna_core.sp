@@ -6,7 +6,7 @@
 Xcin  rfin lbin  cap_cmim w=40u l=40u           ; 2.4 pF input block
 Xcas  base emit tank cas steer bline low_gain enable vdd vss  lna_cascode
 Xvar  tank band gate vss  lna_varactor
-Xfol  tank rfout fout sink bline shift enable vdd vss  lna_follower
+Xfol  tank rfout fout sink bline shift skoff enable vdd vss  lna_follower
 Xbia  iref bline rcol remit hdrain mdrain smm irefi smr cgate mtop htop enable vdd vss  lna_bias
 
 * ----------------------------------------------------------------------------

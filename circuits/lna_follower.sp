@@ -2,7 +2,7 @@
 * lna_follower.sp  emitter follower and its current sink
 * ============================================================================
 
-.subckt lna_follower tank rfout fout sink bline shift enable vdd vss
+.subckt lna_follower tank rfout fout sink bline shift skoff enable vdd vss
 
 * enable
 Xinp  enb enable vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1
