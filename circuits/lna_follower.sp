@@ -35,7 +35,7 @@ Xq3   vdd fbase fout vss  npn13G2 Nx=6
 * output, DC blocked, with a resistive path to vss at low frequency
 Xrout fout ocap vss  rppd w=12u l=0.6u          ; 19 ohm series build-out, well short of a 50 ohm match
 Xcout ocap rfout  cap_cmim w=45u l=45u          ; 3 pF
-Xrbl  rfout vss vss  rppd w=0.5u l=1u           ; bleed
+Xrbl  rfout vss vss  rppd w=0.5u l=2u           ; bleed
 
 * sink, 13 x 5 emitters, 65/8 of the reference
 * At 65 emitters the supply takes 24.9 mW with the reference 3 sigma small
@@ -56,7 +56,8 @@ Xq4j  sink sbase vss vss  npn13G2 Nx=5
 Xq4k  sink sbase vss vss  npn13G2 Nx=5
 Xq4l  sink sbase vss vss  npn13G2 Nx=5
 Xq4m  sink sbase vss vss  npn13G2 Nx=5
-Xrb4  bline sbase vss  rppd w=0.5u l=2.79u      ; 1.56 kohm, 40/65 of Q1's ballast
+Xq4n  sink sbase vss vss  npn13G2 Nx=5
+Xrb4  bline sbase vss  rppd w=0.5u l=2.59u      ; 1.45 kohm, 40/70 of Q1's ballast
 Xcb4  sbase vss  cap_cmim w=50u l=50u           ; 3.7 pF, holds Q4's base still at RF
 Xpsb  sbase enb vss vss  sg13_hv_nmos w=2u l=0.45u ng=1  ; cuts the sink with Q3, so fout keeps its rest
 +     as=0.68p ad=0.68p ps=4.68u pd=4.68u
