@@ -32,6 +32,11 @@ Xdut   rfin rfout band low_gain enable iref vdd 0 0  lna
 Itest  0      rtest  1m
 Xrtest rtest  0 0    rppd w=10u l=0.5u
 
+* The start-up device in the mirror leaves Newton without a clear path at
+* ff_hot, and the operating point fails. The nodeset starts it from the
+* conducting state, the only one the mirror can rest in with enable high.
+.nodeset v(xdut.xcore.irefi)=1.0 v(xdut.xcore.bline)=0.6
+
 * ----------------------------------------------------------------------------
 * Saved vectors
 * ----------------------------------------------------------------------------
@@ -72,6 +77,14 @@ meas tran q4_vce_off_v  max q4_vce  from=20n to=200n
 meas tran idd_off_early  avg i(vdd)  from=100n to=150n
 meas tran idd_off_late   avg i(vdd)  from=150n to=200n
 let supply_off = -1000*idd_off_late
+
+* keep-alive currents with the reference off
+meas tran q1_off  avg q1  from=150n to=200n
+meas tran q4_off  avg q4  from=150n to=200n
+let q1_off_ua = 1e6*q1_off
+let q4_off_ua = 1e6*q4_off
+compose keep_alive values $&q1_off_ua $&q4_off_ua
+let keep_alive_ua = vecmin(keep_alive)
 let drift      = abs(idd_off_late - idd_off_early)/abs(idd_off_late)
 
 * whole run
@@ -96,6 +109,9 @@ if q4_overshoot > q1_overshoot
 end
 
 echo "q1_ma = $&q1_ma"
+echo "q1_reference_off_ua = $&q1_off_ua"
+echo "q4_reference_off_ua = $&q4_off_ua"
+echo "keep_alive_ua = $&keep_alive_ua"
 echo "q4_ma = $&q4_ma"
 if drift < 0.01
   echo "supply_reference_off_ma = $&supply_off"

@@ -108,7 +108,9 @@ Xrbl  bline vss vss  rppd w=0.5u l=15.9u         ; 8.2 kohm, 0.1 mA floor under 
 * ----------------------------------------------------------------------------
 * Xsd closes once irefi passes an hv threshold with enable high, so the
 * cascodes never see the supply while cgate is still low (power-up, enable
-* rising). Enable falling opens it at once, ahead of irefi.
+* rising). Enable falling opens it at once, ahead of irefi. Xcfu holds
+* fenb at vdd through a supply ramp, because Xrfu alone let fenb lag near
+* 0.6 vdd and Xsd lifted ftop to 1.6 V with the cascodes' gate still low.
 Xsd   ftop fenb vdd vdd  sg13_hv_pmos w=40u l=0.45u ng=4  ; drain feed switch
 +     as=7.4p ad=11.0p ps=43.7u pd=63.5u
 Xnf   fenb irefi fsen vss  sg13_hv_nmos w=2u l=1u ng=1   ; irefi sense
@@ -118,13 +120,21 @@ Xnfe  fsen enable vss vss  sg13_hv_nmos w=2u l=0.45u ng=1
 Xpfe  fenb enable vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1
 +     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xrfu  vdd fenb vss  rppd w=0.5u l=48u b=9       ; 0.25 Mohm, holds the feed open until irefi rises
+Xcfu  vdd fenb  cap_cmim w=25u l=25u            ; 0.94 pF, holds the feed open through a supply ramp
 
 * ----------------------------------------------------------------------------
-* Keep-alive and compensation
+* Keep-alive, start-up and compensation
 * ----------------------------------------------------------------------------
-Xsk   ktop enb vdd vdd  sg13_hv_pmos w=1u l=0.45u ng=1   ; keep-alive switch
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The keep-alive alone cannot reach the feed's trip, because with the feed
+* open its current runs back from rcol through the units, the two cascodes
+* and the helper into Xrbl, and irefi rests near 0.3 V. Xst charges irefi
+* from ktop while ftop is low and turns off once the feed has closed, after
+* which the keep-alive holds Q1 near 30 uA at tt.
+Xsk   ktop enb vdd vdd  sg13_hv_pmos w=8u l=0.45u ng=1   ; keep-alive and start-up switch
++     as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrk   ktop cgate vss  rppd w=0.5u l=57u b=19     ; 0.59 Mohm, about 1 uA through Xmg into irefi
+Xst   irefi ftop ktop vdd  sg13_hv_pmos w=16u l=1u ng=2  ; start-up, about 0.2 mA at tt
++     as=5.44p ad=2.72p ps=17.36u pd=8.68u
 
 * dominant pole at irefi
 Xcca  irefi vss  cap_cmim w=50u l=50u            ; 4 x 3.76 pF
