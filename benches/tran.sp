@@ -126,6 +126,7 @@ Cpace  pace 0  1p
 +     v(xa.xcore.hdrain) v(xb.xcore.hdrain) v(xc.xcore.hdrain) v(xd.xcore.hdrain)
 +     v(xa.xcore.mdrain) v(xb.xcore.mdrain) v(xc.xcore.mdrain) v(xd.xcore.mdrain)
 +     v(xa.xcore.smm) v(xb.xcore.smm) v(xc.xcore.smm) v(xd.xcore.smm)
++     v(xa.xcore.irefi) v(xb.xcore.irefi) v(xc.xcore.irefi) v(xd.xcore.irefi)
 
 .control
 set num_threads=1
@@ -206,9 +207,11 @@ let vce = vecmax(by_copy)
 * ----------------------------------------------------------------------------
 * Beta helper, Vds and Vgd magnitudes, every copy, whole run
 * ----------------------------------------------------------------------------
+* The gates sit on irefi behind the pin switch. The pin itself floats up to
+* about 1.3 V through the supply ramp while the switch is still off.
 foreach copy a b c d
   let vds = abs(v(x{$copy}.xcore.hdrain) - v(x{$copy}.xcore.bline))
-  let vgd = abs(v(iref{$copy}) - v(x{$copy}.xcore.hdrain))
+  let vgd = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.hdrain))
   meas tran helper_vds_{$copy} max vds
   meas tran helper_vgd_{$copy} max vgd
 end
@@ -220,11 +223,9 @@ let helper_vgd = vecmax(by_vgd)
 * ----------------------------------------------------------------------------
 * Reference multiplier, Vds and Vgd magnitudes, every copy, whole run
 * ----------------------------------------------------------------------------
-* The drain clamp's two devices share the drain-to-iref voltage, so the
-* units' Vgd bounds theirs as well.
 foreach copy a b c d
   let vds = abs(v(x{$copy}.xcore.mdrain) - v(x{$copy}.xcore.smm))
-  let vgd = abs(v(iref{$copy}) - v(x{$copy}.xcore.mdrain))
+  let vgd = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.mdrain))
   meas tran multiplier_vds_{$copy} max vds
   meas tran multiplier_vgd_{$copy} max vgd
 end
