@@ -36,6 +36,7 @@ DEVICES = [
     ("xcas.xcsb",  "cmim",    {"w": "36u", "l": "36u"},    ("steer", "vdd"),           "caps"),
     ("xcas.xcjn",  "cmim",    {"w": "18u", "l": "18u"},    ("join", "vss"),            "caps"),
     ("xcas.xcbd",  "cmim",    {"w": "10u", "l": "10u"},    ("late", "vss"),            "caps"),
+    ("xbia.xcfu",  "cmim",    {"w": "25u", "l": "25u"},    ("vdd", "fenb"),            "caps"),
     ("xbia.xcbr",  "cmim",    {"w": "25u", "l": "25u"},    ("bline", "rbase"),         "caps"),
     ("xfol.xcb4",  "cmim",    MIM50,                       ("sbase", "vss"),           "caps"),
     # band 2, pins down and up, the input's parts at the coil pins
@@ -81,8 +82,10 @@ DEVICES = [
     ("xbia.xpfe",  "pmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
                                                            ("fenb", "enable", "vdd", "vdd"), "parts"),
     ("xbia.xrfu",  "rppd",    rppd("0.5u", "48u", 9),      ("vdd", "fenb"),            "parts"),
-    ("xbia.xsk",   "pmosHV",  {"w": "1u", "l": "0.45u", "ng": "1"},
+    ("xbia.xsk",   "pmosHV",  {"w": "8u", "l": "0.45u", "ng": "1"},
                                                            ("ktop", "bias_enb", "vdd", "vdd"), "parts"),
+    ("xbia.xst",   "pmosHV",  {"w": "16u", "l": "1u", "ng": "2"},
+                                                           ("irefi", "ftop", "ktop", "vdd"), "parts"),
     ("xbia.xrk",   "rppd",    rppd("0.5u", "57u", 19),     ("ktop", "cgate"),          "parts"),
     # cascode's switches, bleed and power-down divider
     ("xcas.xsc2",  "pmosHV",  {"w": "40u", "l": "0.4u", "ng": "8"},
