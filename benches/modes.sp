@@ -44,8 +44,10 @@ Vdd       supply  0         {vdd}
 Vref      refsup  0         {vdd}
 Vsen_run  supply  vdd_run   0
 Vsen_off  supply  vdd_off   0
+Vsen_low  supply  vdd_low   0
 Xsup_run  vdd_run chip_run  bench_supply
 Xsup_off  vdd_off chip_off  bench_supply
+Xsup_low  vdd_low chip_low  bench_supply
 
 * ----------------------------------------------------------------------------
 * Run copy, lower setting, reference on
@@ -61,6 +63,21 @@ Renable_run esrc_run   enable_run 1k
 Rsrc_run    0          rfin_run   50
 Rload_run   rfout_run  0          50
 Xrun        rfin_run rfout_run band_run gain_run enable_run iref_run chip_run 0 0  lna
+
+* ----------------------------------------------------------------------------
+* Low copy, as the run copy but in low gain throughout
+* ----------------------------------------------------------------------------
+* It settles with the run copy, so that the two gain modes' supply powers are
+* compared at the same moment, once the run copy is back in high gain.
+Iset_low    iset_low   0          100u
+Xiref_low   iset_low   mirr_low   refsup  bench_iref
+Vpin_low    mirr_low   iref_low   0
+Rband_low   0          band_low   1k
+Rgain_low   refsup     gain_low   1k
+Renable_low esrc_run   enable_low 1k
+Rsrc_low    0          rfin_low   50
+Rload_low   rfout_low  0          50
+Xlow        rfin_low rfout_low band_low gain_low enable_low iref_low chip_low 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Off copy, lower setting, reference off, enable at 0 V
@@ -88,16 +105,18 @@ Xrsk  rsk    0 0    rppd w=0.5u l=18u b=2
 * ----------------------------------------------------------------------------
 .tran 1n {tstop} 0 {tmax}
 
-.save v(supply) v(rc4) v(rsk) i(vsen_run) i(vsen_off) i(vpin_run) i(vpin_off)
+.save v(supply) v(rc4) v(rsk) i(vsen_run) i(vsen_off) i(vpin_run) i(vpin_off) i(vsen_low) i(vpin_low)
 +     v(enable_run) v(gain_run) v(chip_run) v(chip_off)
 +     @r.xrun.xle.r2[i] @r.xrun.xld.r2[i]
 +     v(xrun.emit) v(xrun.tank) v(xoff.emit) v(xoff.tank)
 +     v(xrun.xcore.cas) v(xrun.xcore.fout) v(xrun.xcore.sink) v(xrun.xcore.rcol) v(xrun.xcore.remit)
 +     v(xrun.xcore.shift) v(xrun.xcore.skoff) v(xrun.xcore.steer) v(xrun.xcore.bline) v(xrun.xcore.hdrain)
 +     v(xrun.xcore.mdrain) v(xrun.xcore.smm) v(xrun.xcore.irefi) v(xrun.xcore.smr)
++     v(xrun.xcore.cgate) v(xrun.xcore.mtop) v(xrun.xcore.htop)
 +     v(xoff.xcore.cas) v(xoff.xcore.fout) v(xoff.xcore.sink) v(xoff.xcore.rcol) v(xoff.xcore.remit)
 +     v(xoff.xcore.steer) v(xoff.xcore.bline) v(xoff.xcore.hdrain)
 +     v(xoff.xcore.mdrain) v(xoff.xcore.smm) v(xoff.xcore.irefi) v(xoff.xcore.smr)
++     v(xoff.xcore.cgate) v(xoff.xcore.mtop) v(xoff.xcore.htop)
 
 .control
 set num_threads=1
@@ -124,8 +143,10 @@ meas tran pd_start     avg supply_run from=$&start_from to=$&ton
 meas tran pd_end       avg supply_run from=$&end_from   to=$&tstop
 meas tran pd_off_start avg supply_off from=$&start_from to=$&ton
 meas tran pd_off_end   avg supply_off from=$&end_from   to=$&tstop
-meas tran supply_high  avg supply_run from=$&high_from  to=$&tgain
-meas tran supply_low   avg supply_run from=$&low_from   to=$&tback
+let supply_lowcopy = i(vsen_low) + i(vpin_low)
+let back_from      = toff - tfinal
+meas tran supply_high  avg supply_run     from=$&back_from to=$&toff
+meas tran supply_low   avg supply_lowcopy from=$&back_from to=$&toff
 
 compose pd_run values $&pd_start $&pd_end
 compose pd_off values $&pd_off_start $&pd_off_end
@@ -166,7 +187,6 @@ let q2 = @r.xrun.xld.r2[i] - (v(xrun.xcore.shift) - v(xrun.xcore.skoff))*10u/v(r
 meas tran q1_on  avg q1 from=$&high_from to=$&tgain
 meas tran q4_on  avg q4 from=$&high_from to=$&tgain
 meas tran q2_low avg q2 from=$&low_from  to=$&tback
-let back_from = toff - tfinal
 meas tran q2_back avg q2 from=$&back_from to=$&toff
 
 * Each error is the distance from the final value over the final value. The
@@ -228,8 +248,8 @@ end
 * ----------------------------------------------------------------------------
 * Thin-oxide devices, largest |Vgs|, |Vgd| and |Vds|, both copies, whole run
 * ----------------------------------------------------------------------------
-* Xmr is diode-connected, so its Vgs is its Vds. The drain clamps sit from
-* hdrain and mdrain to irefi, the helper's and the units' Vgd.
+* Xmr and Xmg are diode-connected, so their Vgs is their Vds. Xmk and Xhk
+* cascode the units' and the helper's drains from cgate.
 foreach copy run off
   let reference_vgs  = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.smr))
   let multiplier_vgs = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.smm))
@@ -238,7 +258,14 @@ foreach copy run off
   let helper_vgs     = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.bline))
   let helper_vds     = abs(v(x{$copy}.xcore.hdrain) - v(x{$copy}.xcore.bline))
   let helper_vgd     = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.hdrain))
-  foreach term reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd
+  let diode_vgs          = abs(v(x{$copy}.xcore.cgate) - v(x{$copy}.xcore.irefi))
+  let cascode_vgs        = abs(v(x{$copy}.xcore.cgate) - v(x{$copy}.xcore.mdrain))
+  let cascode_vds        = abs(v(x{$copy}.xcore.mtop) - v(x{$copy}.xcore.mdrain))
+  let cascode_vgd        = abs(v(x{$copy}.xcore.cgate) - v(x{$copy}.xcore.mtop))
+  let helper_cascode_vgs = abs(v(x{$copy}.xcore.cgate) - v(x{$copy}.xcore.hdrain))
+  let helper_cascode_vds = abs(v(x{$copy}.xcore.htop) - v(x{$copy}.xcore.hdrain))
+  let helper_cascode_vgd = abs(v(x{$copy}.xcore.cgate) - v(x{$copy}.xcore.htop))
+  foreach term reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd diode_vgs cascode_vgs cascode_vds cascode_vgd helper_cascode_vgs helper_cascode_vds helper_cascode_vgd
     meas tran {$term}_{$copy} max {$term} from=20n to=$&tstop
   end
 end
@@ -246,7 +273,7 @@ end
 * ----------------------------------------------------------------------------
 * Worst of both copies
 * ----------------------------------------------------------------------------
-foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref q2b_reverse reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd
+foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref q2b_reverse reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd diode_vgs cascode_vgs cascode_vds cascode_vgd helper_cascode_vgs helper_cascode_vds helper_cascode_vgd
   let first  = {$name}_run
   let second = {$name}_off
   let {$name}_max = first
@@ -255,7 +282,13 @@ foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref q2b_reverse reference_v
   end
 end
 compose by_hbt values $&vce_q1_max $&vce_q2_max $&vce_q2b_max $&vce_q3_max $&vce_q4_max $&vce_ref_max
-compose by_mos values $&reference_vgs_max $&multiplier_vgs_max $&multiplier_vds_max $&multiplier_vgd_max $&helper_vgs_max $&helper_vds_max $&helper_vgd_max
+compose by_mirror  values $&reference_vgs_max $&multiplier_vgs_max $&multiplier_vds_max $&multiplier_vgd_max
+compose by_helper  values $&helper_vgs_max $&helper_vds_max $&helper_vgd_max $&diode_vgs_max
+compose by_cascode values $&cascode_vgs_max $&cascode_vds_max $&cascode_vgd_max $&helper_cascode_vgs_max $&helper_cascode_vds_max $&helper_cascode_vgd_max
+let mirror_max  = vecmax(by_mirror)
+let helper_max  = vecmax(by_helper)
+let cascode_max = vecmax(by_cascode)
+compose by_mos values $&mirror_max $&helper_max $&cascode_max
 let vce_modes = vecmax(by_hbt)
 let mos_modes = vecmax(by_mos)
 
@@ -278,7 +311,7 @@ echo "power_low_gain_mw = $&power_low"
 echo "power_saving_low_gain_mw = $&power_saving"
 echo "vce_modes_max_v = $&vce_modes"
 echo "mos_modes_max_v = $&mos_modes"
-foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd
+foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd diode_vgs cascode_vgs cascode_vds cascode_vgd helper_cascode_vgs helper_cascode_vds helper_cascode_vgd
   unlet value
   let value = {$name}_max
   echo "{$name}_modes_max_v = $&value"

@@ -68,7 +68,7 @@ Xmg   cgate cgate irefi vss  sg13_lv_nmos w=1u l=8u ng=1  ; 1/600 of Xmk's W/L
 +     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmk   mtop cgate mdrain vss  sg13_lv_nmos w=75u l=1u ng=6 ; 0.6 mA
 +     as=13.0p ad=13.0p ps=85u pd=85u
-Xcg   cgate irefi  cap_cmim w=36u l=36u         ; 1.95 pF, holds Xmg when the feed closes and kicks cgate
+Xcg   cgate irefi  cap_cmim w=18u l=18u         ; 0.49 pF, holds Xmg when the feed closes and kicks cgate
 Xrmd  ftop mtop vss  rppd w=2u l=3.5u            ; 0.5 kohm, holds Xmk's Vds and Vgd below 1.2 V
 
 * ----------------------------------------------------------------------------

@@ -32,7 +32,7 @@ DEVICES = [
     ("xcin",       "cmim",    {"w": "40u", "l": "40u"},    ("rfin", "lbin"),           "caps"),
     *[("xbia.xcc" + s, "cmim", MIM50,                      ("irefi", "vss"),           "caps")
       for s in "abcd"],
-    ("xbia.xcg",   "cmim",    {"w": "36u", "l": "36u"},    ("cgate", "irefi"),         "caps"),
+    ("xbia.xcg",   "cmim",    {"w": "18u", "l": "18u"},    ("cgate", "irefi"),         "caps"),
     ("xcas.xcsb",  "cmim",    {"w": "36u", "l": "36u"},    ("steer", "vdd"),           "caps"),
     ("xcas.xcjn",  "cmim",    {"w": "18u", "l": "18u"},    ("join", "vss"),            "caps"),
     ("xcas.xcbd",  "cmim",    {"w": "10u", "l": "10u"},    ("late", "vss"),            "caps"),
@@ -45,7 +45,6 @@ DEVICES = [
     ("xbia.xrbr",  "rppd",    rppd("0.5u", "24.6u"),       ("bline", "rbase"),         "parts"),
     ("xfol.xrb4",  "rppd",    rppd("0.5u", "2.59u"),       ("bline", "sbase"),         "parts"),
     ("xbia.xrer",  "rppd",    rppd("50u", "0.5u"),         ("vss", "remit"),           "parts"),
-    ("xcas.xrhc",  "rppd",    rppd("0.5u", "15.7u", 5),    ("hold", "cas"),            "parts"),
     ("xbia.xmr",   "nmos",    {"w": "40u", "l": "2u", "ng": "4"},
                                                            ("irefi", "irefi", "smr"),  "parts"),
     ("xbia.xrsr",  "rppd",    rppd("1u", "5.5u"),          ("smr", "rcol"),            "parts"),
@@ -143,6 +142,7 @@ DEVICES = [
     *[("xcas.xq2b_" + s, "npn13G2", NPN2,                 ("vdd", "steer", "cas"),    "top")
       for s in ("1", "2", "3", "4", "5", "6", "7", "8", "9", "10")],
     ("xcas.xrcb",  "rppd",    rppd("0.5u", "26u"),         ("cas", "bleed"),           "top"),
+    ("xcas.xrhc",  "rppd",    rppd("0.5u", "15.7u", 5),    ("cas", "hold"),            "top"),
     ("xfol.xsl",   "pmosHV",  {"w": "4u", "l": "0.4u", "ng": "2"},
                                                            ("shift", "fol_enb", "tank", "vdd"), "top"),
     ("xfol.xclv",  "cmim",    {"w": "30u", "l": "30u"},    ("tank", "shift"),          "top"),
@@ -194,7 +194,10 @@ for index, name in enumerate(band("parts")):
         PARTS_ORDER.append("tie")
 PARTS_ORDER += [] if PARTS_ORDER[-1] == "tie" else ["tie"]
 CAPS_ORDER = band("caps")
-TOP_ORDER = ["varactor"] + band("top")
+# Q2's and Q2b's units come first, above Q1's collectors, so that the
+# cascode node's track stays short.
+CASCODE_FIRST = [row[0] for row in DEVICES if row[4] == "top" and row[1] == "npn13G2" and "cas" in row[3]]
+TOP_ORDER = CASCODE_FIRST + ["varactor"] + [name for name in band("top") if name not in CASCODE_FIRST]
 
 PORTS = ["rfin", "lbin", "base", "emit", "tank", "rfout", "band", "low_gain", "enable", "iref", "vdd", "vss"]
 PORT_CHANNEL = {"rfin": "ch1", "lbin": "ch1", "rfout": "ch3", "iref": "ch1",
@@ -211,7 +214,7 @@ WIDE = {"vss": 3.0, "vdd": 3.0, "tank": 4.0, "emit": 3.0, "base": 2.0}
 # RF tracks go to the channel edge nearest most of their pins (bottom, top),
 # so the many drops from the matching row and the varactor stay short.
 EDGE_TRACKS = {"ch2": (["rbase"], ["base", "emit"]),
-               "ch3": (["cas"], ["tank"])}
+               "ch3": ([], ["cas", "tank"])}
 TRACK = 0.8             # Metal3 track width
 GAP = 1.2               # track spacing
 DROP = 0.6              # Metal2 drop width
@@ -865,7 +868,7 @@ def top_mos(name, x):
 
 
 top_height = 0.0
-x = LEFT
+x = LEFT + 12.0           # Q2's first unit above Q1's, clear of the row's drops
 for name in TOP_ORDER:
     if name == "varactor":
         ops, x_next, height = varactor(x + 6.0)
