@@ -34,6 +34,8 @@ Pin       Direction  Function
 rfin      input      RF input, 50 ohm, DC blocked on chip
 rfout     output     RF output, 50 ohm, DC blocked on chip
 band      input      band select, static: 0 V lower band, VDD upper band
+low_gain  input      gain step, static: 0 V high gain, VDD low gain
+enable    input      power-down, static: 0 V off, VDD on
 iref      input      100 uA reference current, sourced from VDD
 vdd       supply     1.9 to 2.1 V
 vss       supply     ground
@@ -104,24 +106,24 @@ met there, the selectivity with at least 3.3 dB.
 ---------------
 
 Q1 is eight npn13G2 devices of five emitters, 40 emitters at about 0.1 mA
-each, and Q2 is one device of four emitters. A 0.49 pF cap_cmim between Q1's
+each, and Q2 is two devices of two emitters. A 0.49 pF cap_cmim between Q1's
 base and emitter lowers the input Q, so that one match covers both bands. The
 coils are Lb = 0.95 nH, Le = 0.35 nH and Ld = 0.72 nH, each with Q = 10 at
 5.5 GHz and a DC resistance of its own (0.1, 0.05 and 0.1 ohm). Le returns
 through its own pin vsse. Q2's base sits 80 mV
-below VDD (2 kohm from VDD, 50 kohm to vss) and is returned to VDD by
-0.94 pF. More headroom would raise Q2's Vce at the tank's crest past 1.5 V
+below VDD (2 kohm from VDD through its power-down switch, 50 kohm to vss) and
+is returned to VDD by 0.94 pF. More headroom would raise Q2's Vce at the tank's crest past 1.5 V
 under a -21 dBm tone. A 14 kohm bleed from Q1's collector keeps Q2
 conducting, so Q1 stays below 1.5 V when it has no bias.
 
 5.2 Tank
 --------
 
-The switched capacitor is 124 sg13_hv_pmos devices of one 2 um finger at the
-shortest pmosHV length (0.4 um), with rfmode=1. The fixed capacitor is 110
+The switched capacitor is 117 sg13_hv_pmos devices of one 2 um finger at the
+shortest pmosHV length (0.4 um), with rfmode=1. The fixed capacitor is 108
 such devices with their gates on vss, always inverted. Single 2 um fingers
 keep the inverted Q near 28 and the depleted Q near 20 in the kit's RF model,
-which lumps the gate and well resistance of each device. All 234 fingers sit
+which lumps the gate and well resistance of each device. All 225 fingers sit
 in one merged NWell of 1194.5 um2 on the tank net, with ntap strips between
 the rows and a ptap ring around it. The gates are fed through 10 kohm from the
 band pin and bypassed by 14.8 pF. The well's junction to the substrate is
@@ -133,14 +135,14 @@ finger moves the lower centre by about -10 MHz and the upper one by about
 5.3 Output stage
 ----------------
 
-Q3 is one device of six emitters. Its base is fed 0.13 V below the tank
-through 1 kohm in parallel with 1.35 pF, with an 18 kohm sink, and through a
-25 ohm base stopper, so that its collector-base junction stays off at the
-tank's crest. Its emitter drives rfout through 19 ohm and 3 pF, and a bleed
-at rfout keeps the port resistive at low frequency. Q4 is thirteen devices of
-five emitters, 65 times the reference, with 20 ohm in its collector, a
+Q3 is one device of six emitters. Its base is fed 0.10 to 0.19 V below the
+tank over the corners through the channel of a 4 um sg13_hv_pmos switch in
+parallel with 1.35 pF, with a 29 kohm sink, and through a 25 ohm base
+stopper, so that its collector-base junction stays off at the tank's crest. Its emitter drives rfout through 19 ohm and 3 pF, and a bleed
+at rfout keeps the port resistive at low frequency. Q4 is fourteen devices of
+five emitters, 70 times the reference, with 20 ohm in its collector, a
 3.7 pF cap_cmim that holds its base still at RF, and a 14 kohm bleed on Q3's
-emitter. The sink's 6.2 mA at tt sets the output 1-dB point.
+emitter. The sink's 6.5 mA at tt sets the output 1-dB point.
 
 5.4 Bias
 --------
@@ -153,7 +155,7 @@ Branch                   Emitters    Current at tt
 =======================  ==========  ===================================
 Reference                8 x 1       0.7 mA
 Q1                       40          3.8 mA
-Q4                       65          6.2 mA
+Q4                       70          6.5 mA
 Helper and base line     ---         0.1 mA
 Bleeds and Q3's shift    ---         0.3 mA
 =======================  ==========  ===================================
@@ -162,17 +164,23 @@ The reference is eight npn13G2 instances of one emitter at Q1's current
 density, so the ratios are set by emitter count at every temperature and
 resistor corner, and the kit's per-instance area spread averages to 3.5%.
 Its 0.7 mA comes from an sg13_lv_nmos multiplier of the 100 uA pin: a
-diode-connected device carries the pin current and six equal units copy it
-from VDD through 1.15 kohm, with their sources returned to the reference's
-collector through equal rppd segments that drop 0.15 V. One diode-connected
-device from the units' drain to iref holds them below 1.2 V during
-power-up. Every base has an rppd ballast scaled inversely with its
-transistor's current (2.5 kohm for Q1, 12.8 kohm for the reference,
-1.56 kohm for Q4), so the ratio holds at any beta. The reference's emitter
-resistor of 3.3 ohm centres Q1 on the 0.05 ohm of Le. An sg13_lv_nmos
-source follower supplies the base currents, with its drain resistor, bleed
-and drain clamp as before, and a 0.59 Mohm keep-alive from VDD into iref and
-15 pF at iref complete the loop.
+diode-connected device carries the pin current and six equal units copy it,
+with their sources returned to the reference's collector through equal rppd
+segments that drop 0.15 V. The pin reaches the diode through an sg13_hv_pmos
+switch, so the mirror's gates sit on an inner node. The units' drain is
+cascoded by an sg13_lv_nmos whose gate is one lv diode above the inner node,
+fed by the keep-alive, so the units' Vds follows the diode's at any supply
+and no clamp connects their drain to the reference. Every base has an rppd
+ballast scaled inversely with its transistor's current (2.5 kohm for Q1,
+12.8 kohm for the reference, 1.45 kohm for Q4), so the ratio holds at any
+beta. The reference's emitter resistor of 3.3 ohm centres Q1 on the
+0.05 ohm of Le. An sg13_lv_nmos source follower supplies the base currents,
+its drain cascoded from the same gate, with the base line's bleed. The
+cascodes' feed from VDD is an sg13_hv_pmos switch that closes once the inner
+node passes an hv threshold, and a start-up device charges that node from
+the keep-alive's switch until it does. A 0.59 Mohm keep-alive and 15 pF at
+the inner node complete the loop. With the reference off the keep-alive holds
+Q1 at 11 to 57 uA over the corners.
 
 5.5 Supply bypass
 -----------------
@@ -180,7 +188,65 @@ and drain clamp as before, and a 0.59 Mohm keep-alive from VDD into iref and
 Five 7.4 pF cap_cmim from VDD to vss are the tank's AC ground. Four more
 through 6 ohm damp the bond wire's resonance near 0.66 GHz to about 14 ohm.
 
-6. Testbenches
+6. Modes
+========
+
+Two static pins set the modes besides the band pin. Each drives only gates
+of sg13_hv devices, and each block makes the complement it needs with an
+sg13_hv inverter that draws no static current. The modes are given in the
+following table.
+
+========  ========  ======  ==============================================
+enable    low_gain  band    Mode
+========  ========  ======  ==============================================
+VDD       0 V       0 V     high gain, lower band
+VDD       0 V       VDD     high gain, upper band
+VDD       VDD       0 V     low gain, lower band
+VDD       VDD       VDD     low gain, upper band
+0 V       any       any     powered down, iref pin open
+========  ========  ======  ==============================================
+
+6.1 Gain step
+-------------
+
+Q2b, ten npn13G2 devices of two emitters from the cascode node to VDD, stands
+beside Q2, two devices of the same unit. With low_gain at 0 V Q2b's base is
+held at vss, so its emitter junction is reversed by the cascode node alone,
+about 1.2 V against the kit's vbe_max of 1.6 V. With low_gain at VDD an
+sg13_hv_pmos joins Q2b's base to Q2's, and Q2b takes five sixths of Q1's
+current to VDD past the tank. Q1's current, and with it the input match and
+the input's linearity, does not change: it differs by at most 0.1% between
+the modes, and the supply power by a few microwatts. A series resistor that
+a PMOS shorts in high gain lowers the cascode base by 70 mV in low gain,
+because Q2's and Q2b's Vbe fall by as much there, and the pass switch's gate
+falls through 0.5 Mohm, so the join does not dip the base.
+
+6.2 Power-down
+--------------
+
+With enable at 0 V every branch from VDD to vss is opened. sg13_hv_pmos
+switches sit at the top of the cascode base's feed, of the follower's base
+feed, of the keep-alive and of the reference cascodes' feed, and the
+follower's and the cascode node's bleeds are switched off at their bottom.
+The bases of Q1, Q2, Q2b, Q3 and Q4 are pulled low, and the cascode node and
+the follower's output are held near their rest voltages by dividers of
+megohms, so every HBT stays below 1.5 V. The iref pin is opened by an
+sg13_hv_pmos switch and the inner node is pulled to vss, so the LNA sinks no
+reference current and the outside source's voltage reaches no thin-oxide
+gate. The two dividers draw nearly all of the power-down current.
+
+6.3 Figures
+-----------
+
+The following table gives the modes' figures at each corner from the same
+run as section 4. The power-down and stress rows are taken at 2.1 V at every
+corner, the timing rows at the corner's own supply.
+
+.. include:: corner_tables_modes.rst
+
+MODES_FIGURES
+
+7. Testbenches
 ==============
 
 Every bench feeds VDD through 1 nH and 0.2 ohm (a bond wire), feeds iref
@@ -191,10 +257,12 @@ table.
 ===========  ================================================================
 Bench        Analysis and figures
 ===========  ================================================================
-sp           .sp 0.1 to 20 GHz, both settings, Touchstone out, measured by
-             measure/sp.py: S21 per band, S11, selectivity, mu, peaks, S12,
-             S22
-noise        .noise, both settings, 290 K source, noiseless load
+sp           .sp 0.1 to 20 GHz, both settings in both gain modes,
+             Touchstone out, measured by measure/sp.py: S21 per band, S11,
+             selectivity, mu, peaks, S12, S22, the gain step, S11 and mu in
+             low gain
+noise        .noise, both settings in both gain modes, 290 K source,
+             noiseless load
 tran         supply ramp in 5 ns, reference off for 200 ns, tones at -30 dBm
              (5.25 GHz lower, 5.75 GHz upper), a copy at -21 dBm, a copy with
              no reference: tone gain, power, Vce of every HBT and the helper's
@@ -207,9 +275,21 @@ model        command bench measure/model.py: the sp deck and the
              fit, and the compiled model's AC and two-tone runs
              (benches/model_ac.sp, benches/model_twotone.sp): IIP3, peak-gain
              error, fitted parameters, input and output P1dB
-compression  the compression deck at 2.1 V: every HBT's largest Vce and the
-             MOS capacitors' largest gate-to-tank voltage at each level,
-             rows at the stated maximum input (measure/compression.py)
+compression  the compression deck, tones at 5.15 and 5.3 GHz (lower setting)
+             and 5.7 and 5.825 GHz (upper setting) stepped from -40 to
+             -10 dBm in high gain: input P1dB per setting, worst tone, and at
+             2.1 V every HBT's largest Vce and the MOS capacitors' largest
+             gate-to-tank voltage at each level (measure/compression.py)
+compression  the same four tones in low gain: the rows at -10 dBm
+_low_gain
+modes        a 6.5 us transient, no tone: a copy powered down, enabled with a
+             10 ns edge at 0.5 us, stepped to low gain at 2 us and back at
+             3.5 us, and powered down at 5 us, a copy in low gain throughout
+             and a copy powered down with its reference source off; the
+             reference runs from a supply of its own and the iref pin's
+             current is read in series: power-down current, turn-on and
+             turn-off, gain settling, every HBT's Vce and every thin-oxide
+             device's voltages over the whole run
 varactor     admittance of the switched capacitor block at 5.5 GHz, with the
              well junction (schematic)
 ===========  ================================================================
@@ -226,7 +306,7 @@ ground-record``. ``make crossings`` runs the short benches at the crossings
 above, and ``make twotone-record`` runs benches/twotone.sp, a
 two-tone transient of the transistors at tt (records/twotone.toml).
 
-7. Behavioural model
+8. Behavioural model
 ====================
 
 model/lna.va is a Verilog-A module compiled by OpenVAF (``make model``). Its
@@ -270,35 +350,43 @@ model's IIP3 lies within 0.4 dB of the transistors'. The two sides of the
 transistors' products differ by up to 0.2 dB, which a memoryless cubic
 cannot show.
 
-8. Layout
+9. Layout
 =========
 
 The core is drawn by layout/lna_core.py, one KLayout script that places the
-kit's PCells (npn13G2, pmosHV, nmos, rppd, cmim, ptap1) and wires them
-(``make gds``). It measures 491.3 by 501.5 um. The devices sit in five bands,
-from the bottom: the large capacitors, the resistors and the helper, the
-matching row, the varactor with the cascode and follower, and the supply
-bypass. Between two bands each net has one Metal3 track, and Metal4 trunks
+kit's PCells (npn13G2, pmosHV, nmosHV, nmos, rppd, cmim, ptap1) and wires
+them (``make gds``). It measures 1209.0 by 613.7 um, most of its width taken
+by the mode switches and the megohm dividers in the resistor band. The devices sit in five bands,
+from the bottom: the large capacitors, the resistors, the bias devices and
+the mode switches, the matching row, the cascode's units with the varactor
+and the follower, and the supply bypass. Each sg13_hv_pmos switch has its
+well tie drawn beside it, and every transistor in the resistor band has a
+substrate tie on either side. The tank's feed switch and the 50 kohm taps of
+the dividers and of the follower's pull-down are drawn beside the RF nodes
+that they touch, so that the switches' wiring stays off those nodes. Between two bands each net has one Metal3 track, and Metal4 trunks
 join a net's tracks. The coil pins (lbin, base, emit, tank) are on the left
 edge, and rfout and band on the right.
 
 The matching row holds Q1's eight devices, the reference's eight and Q4's
-thirteen devices with one orientation, a shorted npn13G2 dummy at each end and a
+fourteen devices with one orientation, a shorted npn13G2 dummy at each end and a
 substrate tie after every second device. Q1 sits at the input end, and the
 base ballasts of the reference, Q1 and Q4 lie side by side. The varactor's
-234 fingers fill one merged NWell at the tank pin.
+225 fingers fill one merged NWell at the tank pin, and Q2's and Q2b's twelve
+units stand above Q1's, so that the cascode node's track stays short.
 
-The wiring capacitance of the main nets, from Magic's extraction of commit
-d727727 (total to every other net), is given in the following table.
+The wiring capacitance of the main nets, from Magic's extraction of the
+commit that section 4 names (total to every other net), is given in the
+following table.
 
 ==========  ========  ==================================================
 Net         fF        Note
 ==========  ========  ==================================================
-tank        102.6     of which about 75 fF are the fingers' own fringe
-base        60.4      Q1's row is about 160 um long
-emit        67.0      with 17.6 fF to base, beside Cx
-cas         39.7
-rfout       44.4
+tank        126.4     of which about 75 fF are the fingers' own fringe
+base        70.7      Q1's row is about 160 um long
+emit        74.9      with 18.0 fF to base, beside Cx
+cas         128.6     its drops cross the 23 nets of the channel below the
+                      top band; 0.2 dB of noise figure at ss_hot (note 60)
+rfout       74.9
 ==========  ========  ==================================================
 
 The drawn core passes the kit's DRC with no violation and matches its
@@ -309,26 +397,29 @@ simulated with pre_layout=1 on every MOS device (layout/extracted.py),
 because signoff's pre_layout=0 leaves out gate capacitance that Magic does
 not extract. doc/plots/layout.png shows the core.
 
-9. Status
-=========
+10. Status
+==========
 
-Every row of the specification is built and judged. signoff/pending holds
-three limitations of signoff, each with what stands in for it, and two open
-items of the project's own: the stated maximum input of -22 dBm falls short
-of the -10 dBm aimed at, and the benches do not yet feed the chip's vss
-through its down-bonds. The
-planted faults are given in the following table, and each must be caught by
-its row or check in ``signoff run``.
+Every row of the specification is built and judged, and so are the modes'
+own rows. signoff/pending holds three limitations of signoff, each with what
+stands in for it, and two open items of the project's own: the stated
+maximum input in high gain of -22 dBm falls short of the -10 dBm aimed at,
+which low gain meets, and the benches do not yet feed the chip's vss through
+its down-bonds. The planted faults are given in the following table, and
+each must be caught by its row or check in ``signoff run``.
 
-=========================  ==========================================  ===========
+=========================  ==========================================  =============
 Fault                      Slip                                        Caught by
-=========================  ==========================================  ===========
+=========================  ==========================================  =============
 tank_coil_prefix.patch     tank coil in uH where nH was meant          s21_low
 sink_emitters.patch        Q4's devices with one emitter each, in the  iip3_low
                            netlist and the drawing alike
 varactor_gate_via.patch    the varactor gate straps' vias left out of  LVS
                            the drawing
-=========================  ==========================================  ===========
+steering_polarity.patch    the steering switch's polarity swapped, in  gain_step_low
+                           the netlist and the drawing alike
+=========================  ==========================================  =============
 
-The design has no logic, because the band pin is static, so no logic bench
-or digital flow applies.
+The design has no logic beyond the sg13_hv inverters that make the mode
+pins' complements, because the pins are static, so no logic bench or
+digital flow applies.

@@ -419,3 +419,214 @@ emitter node, so the model and P1dB rows had no value there. A teraohm from
 every node to ground (``.option rshunt=1e12``) removes the singular matrix.
 Halving the largest time step also cured it at twice the run time, and
 running without KLU did not.
+
+42. Power-down divider on the cascode node
+==========================================
+
+The divider of two 1 Mohm rppd that holds cas in power-down cost 0.24 dB of
+S21 in the lower setting and 0.31 dB in the upper one when it was joined
+straight to cas, because the long bodies carry about 0.2 pF to the substrate
+onto that node. The divider's tap now reaches cas through 50 kohm.
+
+43. Gain step with eleven steering units
+========================================
+
+A steering ratio of 5.5 gave a step of 16.6 to 18.2 dB at the five corners
+and 18 dB at tt in the mismatch samples, because Q2 at a sixth of its current
+density passes less of its emitter current at 5 GHz and the step reads 0.1 to
+1.6 dB above 20 log(1 + ratio). Q2b is now ten units of Q2's, a ratio of 5.
+
+44. Cascode base feed switch and the low-gain base shift
+========================================================
+
+A 20/0.4 um feed switch at the top of Rc2 lowered the cascode base by 12 to
+21 mV, so it is now 40/0.4 um with Rc2 shortened. In low gain Q2's and Q2b's
+Vbe falls by about 70 mV, which lifted cas by as much and took Q1 to 1.489 V
+at power-up (ff_hot, 2.1 V). A 50 kohm pull-down on the base fixed it for
+40 uA more in low gain. A series resistor that a PMOS shorts in high gain
+does it without current.
+
+45. Steering base bypass and the join transient
+===============================================
+
+A 3.7 pF bypass at Q2b's base slowed the base's settling after the supply
+ramp, and Q1 reached 1.47 V at power-up in low gain (ff_hot). It is 1.9 pF.
+Joining that bypass to Q2's base at once dipped the base to 1.29 V, and Q2
+reached 1.60 V. The pass switch's gate now falls through 0.5 Mohm and
+0.49 pF, so Q2 stays below 1.25 V and the step settles within 0.5 us.
+
+46. Cascode bleed closing before the base feed
+==============================================
+
+At enable rising the bleed switch closed before Q2's base came up, pulled cas
+to 0.30 V and left Q2 and Q2b at 1.80 V (modes bench, ff_hot, 2.1 V). The
+bleed's gate is now delayed through 50 kohm and 0.15 pF, and a second device
+opens it at once when enable falls. A delay of 0.25 Mohm let Q1 reach
+1.506 V at power-up in low gain, so the shorter delay was kept.
+
+47. Operating point of a powered-down copy
+==========================================
+
+A powered-down copy did not converge at ss_cold and 2.1 V while the cascode
+had a floating middle node between two series switches. A resistor added to
+steer to cure it broke one low-gain mismatch sample at ff_cold. Neither is in
+the design: the bleed has one switch and no series node.
+
+48. An hv NMOS cannot cascode the multiplier
+============================================
+
+An sg13_hv_nmos needs 0.95 to 1.12 V of Vgs at 600 uA with its source near
+1.2 V, so its gate would have to sit near 2.5 V at ss_cold, where the inner
+reference node is 1.44 V. The units' drain is cascoded by an lv device whose
+gate is one lv diode above that node, fed by the keep-alive, and an hv switch
+closes the cascodes' feed only once the node has risen.
+
+49. The helper's clamp biased the LNA without its reference
+===========================================================
+
+With only the multiplier's clamp removed, the helper's drain clamp closed the
+same loop into iref and the LNA drew 2.0 mA at ff_hot and 0.72 mA at tt with
+the reference off (2.1 V). The helper's drain is now cascoded from the same
+gate, and both clamps are gone. With the reference off the supply takes 0.34
+to 0.58 mA.
+
+50. The keep-alive could not start the mirror
+=============================================
+
+With the cascodes' feed open, the keep-alive's 1 uA ran back from the
+reference's collector through the units, the cascodes and the helper into the
+base line's bleed, so the inner reference node rested near 0.3 V, below the
+feed's trip, and Q1 and Q4 carried no current. The kit's HBT self-heating
+then stalled the tran bench. An hv NMOS start-up device gated by the feed's
+gate held the node at the trip with the feed still open. An hv PMOS from the
+keep-alive switch, gated by the feed node, now charges the inner node until
+the feed has closed, after which the keep-alive holds Q1 near 30 uA.
+
+51. Feed switch conducting through the supply ramp
+==================================================
+
+The feed switch's gate lagged near 0.6 VDD during the supply ramp, so the feed
+rose to 1.64 V while the cascodes' gate was still low, and both cascodes saw
+1.6 V from drain to source (tt, 2.1 V, 13 ns). A 0.94 pF capacitor from vdd to
+that gate holds it off through the ramp. A wider sense device that trips
+sooner lifted the cascodes to 1.15 V when the feed closed at ff_hot and was
+put back.
+
+52. Cascode gate capacitor and the mirror's settling
+====================================================
+
+A 1.95 pF capacitor between the cascodes' gate and the inner reference node
+kept the diode from overstress when the feed closed, but the gate then
+settled over microseconds on the keep-alive's 1 uA. Q1 reached 5% of its value
+1.15 us after enable at ss_cold, and the tran bench read 20.6 mW at tt, 1.3 mA
+short of the settled supply current. At 0.49 pF turn-on takes at most 0.84 us
+and the tran bench reads 22.3 mW.
+
+53. Follower's output collapsing on enable falling
+==================================================
+
+Q3's base was pulled low in nanoseconds while Q4's base decayed over about
+100 ns, so fout fell to near 0 V and Q3 reached 2.09 V from collector to
+emitter (ff_hot). Q4's base is now pulled low with Q3's.
+
+54. Cascodes overstressed on enable falling, and the diode on enable rising
+============================================================================
+
+The feed stayed closed while the inner reference node discharged, so both
+cascodes reached 1.34 V from gate to drain (ff_hot). Enable now gates the
+feed's sense and pulls the feed's gate up at once. Closing the feed kicked the
+cascodes' gate through their gate capacitance, and the diode saw 1.26 V at tt
+until a capacitor from the gate to the inner node held it.
+
+55. The tran bench read the gates' voltage at the pin
+=====================================================
+
+The helper's and the units' Vgd were read from the iref pin, which floats up
+during the supply ramp while the pin switch is still open. Those rows missed
+at ss_hot and 2.1 V (1.28 V) while the gates, behind the switch, stayed below
+0.75 V. The bench now reads the inner node.
+
+56. Bias bench operating point with the start-up device
+=======================================================
+
+With the start-up device in, the bias bench's operating point failed at
+ff_hot with "timestep too small". A ``.nodeset`` on the inner reference node
+and the base line gives the started state, the only one that the mirror can
+settle in.
+
+57. The tank feed switch is a lossy capacitor
+=============================================
+
+A 12 um sg13_hv_pmos feed switch on the tank with a 0.33 kohm resistor cost
+0.5 to 0.65 dB of gain and 50 MHz of both centres on the schematic, because
+its gate capacitance hangs on the tank through the channel's resistance.
+Feeding its gate through 0.25 Mohm recovered only 0.15 dB. The switch is now
+4 um, a third of the loss, and its channel is the whole feed resistor, with
+the sink bleed raised to 29 kohm to keep the base 0.10 to 0.19 V below the
+tank over the corners.
+
+58. Mode devices' wiring on the RF nodes
+========================================
+
+In the first drawing of the mode devices the follower's base pull-down, its
+divider and the tank's feed switch sat in the parts band, and their wires put
+171 fF on shift, 200 fF on fout and a lossy 59 fF behind the feed switch. The
+tank centres fell from 5.19 and 5.89 GHz to 4.64 and 5.13 GHz and the peak
+S21 by 2.5 dB (extracted, tt). The pull-down and the divider now reach their
+nodes through 50 kohm drawn beside them, and the feed switch is drawn in the
+top band beside Q3's base.
+
+59. Tank retuned for the drawn mode devices
+===========================================
+
+With the wiring repaired the centres sat at 5.05 and 5.69 GHz. Fixed MOS
+capacitor fingers were removed until they returned to 5.20 and 5.91 GHz, where
+s21_high read 11.84 dB at ss_hot. Seven switched fingers were then traded for
+fixed ones, which lowers the upper centre alone to 5.84 GHz: s21_high reads
+12.65 dB at ss_hot and select_low 3.77 dB at ff_cold. The array is 117
+switched and 108 fixed fingers.
+
+60. Cascode node wiring and the noise figure
+============================================
+
+With the mode devices drawn, the cascode node carried 200 fF of wiring against
+40 fF before, and the noise figure at ss_hot rose from 3.57 to 4.04 dB in the
+lower setting (5.825 GHz), past the specification's 4.0 dB. Removing the
+node's wiring capacitance in a copy of the netlist gave 3.65 dB. The divider's
+tap moved beside the cascode, Q2's and Q2b's units moved above Q1's, and the
+node's track moved to the edge of its channel nearest them: 129 fF and
+3.87 dB. The channel between the matching row and the top band holds 23 nets
+in this drawing, and every drop to the node crosses them.
+
+61. Upper band edge compresses first at ff_cold
+===============================================
+
+With the compression bench stepping the band edges, the upper setting's input
+1-dB point at 5.825 GHz and ff_cold read -21.96 dBm against the own row's
+-21.6 dBm. The tank barely compresses there (0.12 dB at -22 dBm), the
+follower does. One more sink instance (70 emitters) gave 0.37 dB and a 2 um
+output bleed in place of 1 um 0.25 dB, at 0.5 mA more supply current; the
+bleed at 4 um took mu down to 1.06.
+
+62. A compression copy's enable pin left floating
+=================================================
+
+Aligning the compression deck's columns glued a node name to its resistor's
+value (``enable_high_edge1k``), and ngspice dropped that resistor with a
+warning only, so the copy's enable pin floated (tt, 2.1 V). The columns were
+widened and every instance line checked again.
+
+63. A measure that finds no crossing voids the modes run
+========================================================
+
+A ``when ... cross=LAST`` measure that never crosses makes signoff void every
+figure of the run. Each settling measure in the modes bench now runs only
+when the current has left its 5% band and the final window is inside it;
+otherwise that one figure is missing and only its row fails.
+
+64. Model bench time with four compression copies
+=================================================
+
+The compression deck with the band edges took 2.2 times as long, and the
+model bench, which runs it, grew from 48 to 127 s at tt. The model bench
+runs the deck with ``edges = 0``, which drops the edge copies.

@@ -8,8 +8,9 @@ reviewed by reading every netlist and bench and by independent runs. Each
 finding below gives the failing case as it was found, its severity, the fix
 now in the design and the run that covers it. Cases R1 to R8 come from the
 first review of the plan, cases S1 to S3 from the second, cases C9 to
-C14 from the review of the first cut, and cases D15 to D24 from the review
-of the drawn core. Results of R1 to S3 are from the first
+C14 from the review of the first cut, cases D15 to D24 from the review
+of the drawn core, cases D28 to D31 from the review of its repairs, and cases
+M32 to M35 from the review of the modes' plan. Results of R1 to S3 are from the first
 cut on the schematic. Results of C9 to C14 are from ``signoff sim`` on the
 extracted core (``records/crossings.toml`` for the crossings) unless a row
 says schematic. The five corners' figures are from the sign-off run of CI.
@@ -249,6 +250,75 @@ The findings and their coverage are given in the following table.
      - The script, its copies and its tests were removed. make crossings
        runs signoff sim with records/crossings.toml and keeps its row lines.
      - doc/records/crossings.txt, with the commit it was run at.
+   * - D28
+     - With the down-bonds' 0.3 nH and 0.1 ohm on vss and a package paddle,
+       mu fell to 0.64 at ff_cold, because the follower's output current
+       moves vss and the input nets carry 93.5 fF to it.
+     - high
+     - The input block drawn over a shield on its own pin and the damped
+       bypass on a pin of its own, with every bench on the package ground.
+       This fix comes with the redrawn core; the benches still ground vss
+       ideally (signoff/pending, lna_ground_path).
+     - Not yet covered: make ground-record keeps the failing case.
+   * - D29
+     - The compression bench read 0.6 to 1 dB below each band's gain peak;
+       at ff_cold the upper band edge gave -21.66 dBm against the own row's
+       -21.6 dBm.
+     - high
+     - The compression bench steps 5.15 and 5.3 GHz (lower setting) and 5.7
+       and 5.825 GHz (upper setting) in both gain modes, and the rows take
+       the worst tone. The edge still compressed first at ff_cold
+       (-21.96 dBm after the tank was recentred), so the sink has 70
+       emitters and the output bleed is 2 um long (note 61).
+     - COMPRESSION_RESULT
+   * - D30
+     - The multiplier's drain hung from vdd, so its clamp conducted into
+       iref (4.4 uA at ff_hot, 2.1 V) and with the reference off the LNA
+       biased itself at 3.98 to 8.43 mA.
+     - high
+     - The units' drain is cascoded from a gate one lv diode above the inner
+       reference node, fed by the keep-alive, so it follows that node at any
+       supply, and both clamps are gone (notes 48 to 52). With the reference
+       off the keep-alive holds Q1 at a few tens of microamperes.
+     - BIAS_RESULT
+   * - D31
+     - The coil model's inductance nearly doubles at low frequency (Le
+       0.675 nH at 0.1 GHz), and its comments did not say so.
+     - low
+     - The coil's comment states it. The shunt ratio is unchanged.
+     - make coil-ac-record (doc/records/coil_ac.txt): Le 1.93 L at 0.1 GHz,
+       1.21 L at 1 GHz, exact at 5.5 GHz.
+   * - M32
+     - Power-down could not reach 10 uA while the bases hang from vdd
+       through kilohms: the follower's feed and bleeds drew 205 uA.
+     - high
+     - sg13_hv series switches at the top of the cascode base's and the
+       follower's feeds, the bleeds switched, the bases pulled low, and the
+       cascode node and the follower's output held by megohm dividers.
+     - PD_RESULT
+   * - M33
+     - The reference pin in power-down either sinks 100 uA or lifts the
+       thin-oxide gates to 2.1 V.
+     - high
+     - An sg13_hv_pmos switch opens the pin and the inner node is pulled to
+       vss. The modes bench runs the outside source from a supply of its own
+       and reads the pin's current in series.
+     - PIN_RESULT
+   * - M34
+     - A zero-biased Schottky clamp at the tank conducts 1 to 3 mA at the
+       crest of the 1-dB point and adds about 120 fF that does not track the
+       oxide.
+     - high
+     - No clamp. The high-gain maximum input stays at -22 dBm, and strong
+       signals are met in low gain (signoff/pending, lna_maximum_input).
+     - LOWGAIN_RESULT
+   * - M35
+     - A steering ratio of 3 gives 12.04 dB nominally and misses 12 dB with
+       the kit's area mismatch and the ground bonds' impedance.
+     - high
+     - Q2 and Q2b from equal units of two emitters, two and ten of them
+       (ratio 5), and the gain step in the mismatch runs.
+     - STEP_RESULT
 
 2. Recorded runs
 ================

@@ -82,6 +82,31 @@ MODEL_ROWS = [
 ]
 
 
+MODES_ROWS = [
+    ("sp", "", "step_low_db", "Gain step at 5.25 GHz, lower setting", "dB", EXTRACTED),
+    ("sp", "", "step_high_db", "Gain step at 5.75 GHz, upper setting", "dB", EXTRACTED),
+    ("sp", "", "peak_s21_low_gain_low_db", "Peak S21 in low gain, lower setting", "dB", EXTRACTED),
+    ("sp", "", "peak_s21_low_gain_high_db", "Peak S21 in low gain, upper setting", "dB", EXTRACTED),
+    ("sp", "", "s11_low_gain_db", "S11 in low gain, 5.15 to 5.825 GHz, greatest", "dB", EXTRACTED),
+    ("sp", "", "mu_low_gain_min", "mu in low gain, 0.1 to 20 GHz, least", "", EXTRACTED),
+    ("noise", "", "nf_low_gain_db", "Noise figure in low gain, greatest", "dB", EXTRACTED),
+    ("compression", "", "p1db_low_worst_dbm", "Input P1dB, 5.15 and 5.3 GHz, lower setting, least", "dBm", EXTRACTED),
+    ("compression", "", "p1db_high_worst_dbm", "Input P1dB, 5.7 and 5.825 GHz, upper setting, least", "dBm", EXTRACTED),
+    ("compression", "_vdd_2.1", "vce_max_input_v", "Highest HBT Vce at -22 dBm, high gain, 2.1 V", "V", EXTRACTED),
+    ("compression_low_gain", "_vdd_2.1", "vce_max_input_v", "Highest HBT Vce at -10 dBm, low gain, 2.1 V", "V", EXTRACTED),
+    ("compression_low_gain", "_vdd_2.1", "mos_gate_max_input_v", "MOS capacitor gate to tank at -10 dBm, low gain, 2.1 V", "V", EXTRACTED),
+    ("modes", "_vdd_2.1", "pd_current_ua", "Power-down current, reference source on, 2.1 V", "uA", EXTRACTED),
+    ("modes", "_vdd_2.1", "pd_current_source_off_ua", "Power-down current, reference source off, 2.1 V", "uA", EXTRACTED),
+    ("modes", "", "turn_on_us", "Turn-on, Q1 and Q4 within 5%", "us", EXTRACTED),
+    ("modes", "", "turn_off_us", "Turn-off, supply current below 10 uA", "us", EXTRACTED),
+    ("modes", "", "gain_settle_us", "Gain step settling, Q2 within 5%", "us", EXTRACTED),
+    ("modes", "_vdd_2.1", "vce_modes_max_v", "Highest HBT Vce through the modes, 2.1 V", "V", EXTRACTED),
+    ("modes", "_vdd_2.1", "mos_modes_max_v", "Largest thin-oxide voltage through the modes, 2.1 V", "V", EXTRACTED),
+    ("bias", "", "supply_reference_off_ma", "Supply current, reference off, enable high", "mA", EXTRACTED),
+    ("bias", "", "q1_reference_off_ua", "Q1 current, reference off, enable high", "uA", EXTRACTED),
+]
+
+
 class TableError(Exception):
     pass
 
@@ -135,6 +160,7 @@ def main(argv):
     try:
         text = table(spec)
         parameters = table(spec, MODEL_ROWS)
+        modes = table(spec, MODES_ROWS)
     except (TableError, OSError) as error:
         print(f"corner_tables.py: {error}", file=sys.stderr)
         return 1
@@ -143,6 +169,7 @@ def main(argv):
               ".. on the extracted core. Edit the generator, not this file.\n\n")
     output.write_text(notice + text + "\n")
     output.with_name(output.stem + "_model" + output.suffix).write_text(notice + parameters + "\n")
+    output.with_name(output.stem + "_modes" + output.suffix).write_text(notice + modes + "\n")
     return 0
 
 

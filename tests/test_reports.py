@@ -8,7 +8,8 @@ from measure import corner_tables, results
 
 
 def write_runs(spec, text):
-    for bench in ("sp", "noise", "tran", "bias", "varactor", "model"):
+    for bench in ("sp", "noise", "tran", "bias", "varactor", "model", "modes", "compression",
+                  "compression_low_gain"):
         for corner in corner_tables.CORNERS:
             folder = spec / bench / corner
             folder.mkdir(parents=True)
@@ -16,7 +17,7 @@ def write_runs(spec, text):
 
 
 def test_table_reads_each_corner(tmp_path):
-    names = {row[2] for row in corner_tables.ROWS + corner_tables.MODEL_ROWS}
+    names = {row[2] for row in corner_tables.ROWS + corner_tables.MODEL_ROWS + corner_tables.MODES_ROWS}
     write_runs(tmp_path, "".join(f"{name} = 1.5\n" for name in names)
                + "power_mw =  2.25e+01 at= 1e-9\ncurrent_end = 1.125e-02\n")
     text = corner_tables.table(tmp_path)
@@ -27,6 +28,21 @@ def test_table_reads_each_corner(tmp_path):
     iip3 = next(line for line in text.splitlines() if line.startswith("IIP3, tones 1 MHz apart near 5.3"))
     assert iip3.split()[-6:] == ["model"] + ["1.5"] * 5
     assert "g3, upper setting" in corner_tables.table(tmp_path, corner_tables.MODEL_ROWS)
+
+
+def test_modes_table_reads_the_supply_run(tmp_path):
+    names = {row[2] for row in corner_tables.ROWS + corner_tables.MODEL_ROWS + corner_tables.MODES_ROWS}
+    write_runs(tmp_path, "".join(f"{name} = 1.5\n" for name in names))
+    for corner in corner_tables.CORNERS:
+        folder = tmp_path / "modes" / f"{corner}_vdd_2.1"
+        folder.mkdir()
+        (folder / "run.log").write_text("".join(f"{name} = 1.5\n" for name in names if name != "pd_current_ua")
+                                        + "pd_current_ua = 2.5\n")
+    text = corner_tables.table(tmp_path, corner_tables.MODES_ROWS)
+    current = next(line for line in text.splitlines() if line.startswith("Power-down current, reference source on"))
+    assert current.split()[-5:] == ["2.5"] * 5
+    turn_on = next(line for line in text.splitlines() if line.startswith("Turn-on"))
+    assert turn_on.split()[-5:] == ["1.5"] * 5
 
 
 def test_table_missing_run_fails(tmp_path):

@@ -2,7 +2,10 @@
 
 thorn-tank is a low-noise amplifier for the receive path of a 5-GHz WLAN
 transceiver in IHP SG13G2. One static pin selects the 802.11a/HIPERLAN band:
-5.15 to 5.35 GHz with the pin at 0 V, 5.47 to 5.825 GHz with it at VDD. An
+5.15 to 5.35 GHz with the pin at 0 V, 5.47 to 5.825 GHz with it at VDD. Two
+more static pins set the modes: low_gain steers most of the input stage's
+current past the tank for a gain step of 12 to 20 dB, and enable at 0 V
+powers the LNA down to a few microamperes. An
 npn13G2 cascode with inductive emitter degeneration drives a parallel LC tank
 whose capacitance is switched by sg13_hv PMOS capacitors, and an emitter
 follower drives the 50 ohm output. A beta-helper mirror biases the amplifier
@@ -12,27 +15,29 @@ a Q of 10. The core is drawn from the kit's PCells, and every row is judged
 on its extraction.
 
 ```
-                          vdd                          vdd
-                           |                            |
-                        Ld (Q=10)                       |
-                           |                            |
-                  tank ----+------------+--- 1k||1.35p --+-- 25 -- Q3  follower
-                           |            |                           |
-                   vdd     |    MOS capacitors                      +-- Rout --||--+-- rfout
-                    |      |    124 switched, 110 fixed             |  19 ohm  Cout |
-                   Rc2 --- Q2   gates: Rg -- band                  Rc4           Rbleed
-                    |      |                                        |              |
-                   Cc2     Q1 (8 x 5 emitters)                      Q4  sink       vss
-                  (vdd)   /  \                                      |  (13 x 5)
- rfin --||-- Lb --- base +    + emit                               vss
+                          vdd              vdd                      vdd
+                           |                |                        |
+                        Ld (Q=10)       Q2b steering, 10 x 2         |
+                           |            (low_gain)                   |
+                  tank ----+-----------+----- switch||1.35p --+-- 25 -- Q3  follower
+                           |           |      (enable)                  |
+                   vdd     |    MOS capacitors                          +-- Rout --||--+-- rfout
+                    |      |    117 switched, 108 fixed                 |  19 ohm  Cout |
+                   Rc2 --- Q2 (2 x 2)  gates: Rg -- band               Rc4           Rbleed
+                    |      |   |                                        |              |
+                   Cc2     Q1 (8 x 5 emitters)                          Q4  sink       vss
+                  (vdd)   /  \                                          |  (14 x 5)
+ rfin --||-- Lb --- base +    + emit                                   vss
          Cin  (Q=10)  |  |    |
                       |  +-Cx-+            vdd --+-----------+
                     Rb1       Le (Q=10)          |           |
                       |       |              5 x 7.4 pF  4 x 7.4 pF
-                  base line  vss                 |           |
+                  base line  vsse                |           |
                                                 vss        6 ohm -- vss
-     lna_bias: reference npn13G2, lv NMOS helper with its drain clamp,
-     ballasts, bleed, keep-alive, 15 pF at iref
+     lna_bias: iref pin switch, reference npn13G2, cascoded lv NMOS multiplier
+     and helper, ballasts, keep-alive and start-up, 15 pF at the inner node
+     enable at 0 V opens every branch from vdd to vss; low_gain at VDD joins
+     Q2b's base to Q2's
 ```
 
 ## Results
@@ -79,8 +84,9 @@ The drawn core (signoff/lna_core.toml) passes the kit's DRC and LVS, and its
 tone gain from power-up is at least 15.2 dB at its three corners (SIGNOFF PASS). The
 datasheet (doc/datasheet.rst) gives every figure at every corner, and
 doc/plots holds S21, S11, the noise figure and the compression curve at tt
-and the layout. The design has no logic, because the band pin is static, so
-no logic bench or digital flow applies.
+and the layout. The design has no logic beyond the sg13_hv inverters that make
+the mode pins' complements, because the pins are static, so no logic bench
+or digital flow applies.
 
 ## Use
 
