@@ -9,9 +9,15 @@
 * ----------------------------------------------------------------------------
 * Supply and reference
 * ----------------------------------------------------------------------------
-Vdd   supply 0 {vdd}
+* The supply ramps from 0, so the run starts from the trivial operating
+* point and the mirror starts up through its own start-up device. The
+* operating point of the started mirror failed at several corners, with or
+* without a nodeset. The reference stays off until 200 ns after t0.
+.param t0 = 1.5u
+.csparam t0 = {t0}
+Vdd   supply 0 pwl(0 0 5n {vdd})
 Xsup  supply vdd  bench_supply
-Iset   iset  0  pwl(0 0 200n 0 201n 100u)
+Iset   iset  0  pwl(0 0 {t0+200n} 0 {t0+201n} 100u)
 Xiref  iset  iref  vdd  bench_iref
 
 * ----------------------------------------------------------------------------
@@ -32,11 +38,6 @@ Xdut   rfin rfout band low_gain enable iref vdd 0 0  lna
 Itest  0      rtest  1m
 Xrtest rtest  0 0    rppd w=10u l=0.5u
 
-* The start-up device in the mirror leaves Newton without a clear path at
-* ff_hot, and the operating point fails. The nodeset starts it from the
-* conducting state, the only one the mirror can rest in with enable high.
-.nodeset v(xdut.xcore.irefi)=1.0 v(xdut.xcore.bline)=0.6
-
 * ----------------------------------------------------------------------------
 * Saved vectors
 * ----------------------------------------------------------------------------
@@ -47,8 +48,9 @@ Xrtest rtest  0 0    rppd w=10u l=0.5u
 .control
 set num_threads=1
 
-* The step lands at 200 ns. The last 40 ns are taken as the final value.
-tran 0.1n 600n
+* The step lands 200 ns after t0. The last 40 ns are taken as the final value.
+let tstop = t0 + 600n
+tran 0.1n $&tstop
 
 * mirror currents
 * The extracted core keeps no name for a device that shares its nets with
@@ -64,39 +66,42 @@ let ref_vce    = v(xdut.xcore.rcol) - v(xdut.xcore.remit)
 let helper_vds = v(xdut.xcore.hdrain) - v(xdut.xcore.bline)
 let headroom   = v(vdd) - v(iref)
 
-* The varactor's RF-mode internal nodes jump when the transient leaves the
-* operating point, and the tank rings for some picoseconds. Maxima are taken
-* from 20 ns on.
+* Times from t0 on, the power-up being the tran bench's
+let t20  = t0 + 20n
+let t100 = t0 + 100n
+let t150 = t0 + 150n
+let t200 = t0 + 200n
+let t560 = t0 + 560n
 
 * reference off
-meas tran q1_vce_off_v  max q1_vce  from=20n to=200n
-meas tran q4_vce_off_v  max q4_vce  from=20n to=200n
+meas tran q1_vce_off_v  max q1_vce  from=$&t20 to=$&t200
+meas tran q4_vce_off_v  max q4_vce  from=$&t20 to=$&t200
 
-* Supply current with the reference off, from the operating point on. The
-* two windows must agree, or the figure is not settled and is not given.
-meas tran idd_off_early  avg i(vdd)  from=100n to=150n
-meas tran idd_off_late   avg i(vdd)  from=150n to=200n
+* Supply current with the reference off. The two windows must agree, or the
+* figure is not settled and is not given.
+meas tran idd_off_early  avg i(vdd)  from=$&t100 to=$&t150
+meas tran idd_off_late   avg i(vdd)  from=$&t150 to=$&t200
 let supply_off = -1000*idd_off_late
 
 * keep-alive currents with the reference off
-meas tran q1_off  avg q1  from=150n to=200n
-meas tran q4_off  avg q4  from=150n to=200n
+meas tran q1_off  avg q1  from=$&t150 to=$&t200
+meas tran q4_off  avg q4  from=$&t150 to=$&t200
 let q1_off_ua = 1e6*q1_off
 let q4_off_ua = 1e6*q4_off
 compose keep_alive values $&q1_off_ua $&q4_off_ua
 let keep_alive_ua = vecmin(keep_alive)
 let drift      = abs(idd_off_late - idd_off_early)/abs(idd_off_late)
 
-* whole run
-meas tran helper_vds_max_v  max helper_vds  from=20n to=600n
-meas tran ref_vce_max_v     max ref_vce     from=20n to=600n
+* from t0 to the end
+meas tran helper_vds_max_v  max helper_vds  from=$&t20 to=$&tstop
+meas tran ref_vce_max_v     max ref_vce     from=$&t20 to=$&tstop
 
 * reference on
-meas tran q1_peak          max q1        from=200n to=600n
-meas tran q4_peak          max q4        from=200n to=600n
-meas tran q1_final         avg q1        from=560n to=600n
-meas tran q4_final         avg q4        from=560n to=600n
-meas tran iref_headroom_v  avg headroom  from=560n to=600n
+meas tran q1_peak          max q1        from=$&t200 to=$&tstop
+meas tran q4_peak          max q4        from=$&t200 to=$&tstop
+meas tran q1_final         avg q1        from=$&t560 to=$&tstop
+meas tran q4_final         avg q4        from=$&t560 to=$&tstop
+meas tran iref_headroom_v  avg headroom  from=$&t560 to=$&tstop
 
 * overshoot and final currents
 let q1_ma        = 1000*q1_final
