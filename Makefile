@@ -67,9 +67,12 @@ GDS          := build/gds/lna_core.gds
 
 gds: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names, so two drawings at once (the faults' builds) race
+# for them. Each tree draws with a temporary folder of its own.
 $(GDS): layout/lna_core.py
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) LNA_GDS=$@ klayout -zz -r layout/lna_core.py
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(KLAYOUT_TECH) LNA_GDS=$@ klayout -zz -r layout/lna_core.py
 
 # the kit's latch-up and wide-metal spacing rules, measured on their own
 rules: $(VENV)/.done $(GDS)

@@ -17,8 +17,9 @@
 * burst reads the gain that the bias has reached at its end. Each reading
 * takes whole periods over the last twindow of its burst.
 *
-* The wake copy starts powered down and enable rises at ton. The step copy
-* is enabled throughout, low_gain rises at tgain and falls at tback. The
+* Both copies start powered down and enable rises at ton, because the
+* operating point of an enabled copy failed at ss_cold. In the step copy
+* low_gain rises at tgain and falls at tback. The
 * readings are 1 us after each edge's midpoint, and final values at the end
 * of each state.
 .param freq    = 5.25e9
@@ -31,9 +32,9 @@
 .param tmax    = 5n
 
 .param ton     = 0.5u
-.param tgain   = 1u
-.param tback   = 4u
-.param tstop   = 7u
+.param tgain   = 2.5u
+.param tback   = 5u
+.param tstop   = 7.5u
 
 * end of each reading window
 .param r0      = {tgain - 50n}
@@ -100,7 +101,7 @@ Xiref_step   iset_step   iref_step    supply  bench_iref
 Rband_step   0           band_step    1k
 Vgain_step   gsrc_step   0            pwl(0 0 {tgain} 0 {tgain+tedge} {vdd} {tback} {vdd} {tback+tedge} 0)
 Rgain_step   gsrc_step   gain_step    1k
-Renable_step supply      enable_step  1k
+Renable_step esrc_wake   enable_step  1k
 Btone_step   src_step    0            v = vsmall*v(gate)*sin(2*pi*freq*time)
 Rsrc_step    src_step    rfin_step    50
 Rload_step   rfout_step  0            50

@@ -11,7 +11,8 @@ import pya
 # Devices
 # ----------------------------------------------------------------------------
 # One line a schematic instance: name, PCell, parameters, nets in terminal
-# order (npn13G2 c b e, rppd and cmim top plate first, nmos d g s) and band.
+# order (npn13G2 c b e, rppd and cmim top plate first, MOS d g s and a PMOS's
+# well b) and band.
 # Bands run bottom up: caps, parts, the matching row, top, supply, damped, and
 # each band places its devices in table order, so a new or resized device needs
 # only its line here. The varactor's fingers are counted below the table and
@@ -185,7 +186,8 @@ for index, name in enumerate(band("row")):
 ROW_ORDER += ["dummy", "tie"]
 PARTS_ORDER = ["tie"]
 for index, name in enumerate(band("parts")):
-    # a transistor keeps its N+ within reach of a substrate tie on either side
+    # a transistor keeps its N+ within reach of a substrate tie on either
+    # side; the input's parts and the first multiplier units keep their pitch
     mos = {row[0]: row[1] for row in DEVICES}[name] in ("nmos", "nmosHV", "pmosHV")
     if mos and PARTS_ORDER[-1] != "tie" and index > 12:
         PARTS_ORDER.append("tie")
