@@ -65,8 +65,8 @@ Corners                          tt 2.0 V 27 C, ss_cold 1.9 V -20 C,
 =============================
 
 The following table gives each figure at each corner from
-``signoff run signoff/lna.toml`` on commit d727727, run outside CI
-(``make tables`` after the run). The Source
+``signoff run signoff/lna.toml`` in the run of ``.ci/run`` on a clean clone
+at commit 8c8a962 (``make tables`` after the run). The Source
 column says whether a figure comes from the extracted core, from the
 varactor block's schematic or from the behavioural model. The band figures
 are the worst over the band, and the highest Vce and the helper's voltages
@@ -77,27 +77,28 @@ tran bench with its tones on.
 .. include:: corner_tables.rst
 
 With 20 fixed-seed mismatch samples at tt, S21 in the lower band is at least
-16.6 dB, in the upper band at least 14.6 dB, and the supply power is 20.6 to
-23.4 mW against the specification's 26 mW (``signoff run signoff/lna.toml``,
-extracted core). The kit gives every npn13G2 instance its own 10% area
+16.1 dB, in the upper band at least 14.9 dB, and the supply power is 21.4 to
+23.6 mW against the specification's 26 mW (the same run, extracted core). The kit gives every npn13G2 instance its own 10% area
 spread, so the reference is built from eight instances (3.5%). With the
 reference's area at -3 sigma of that spread, emulated by the reference
-current over 0.894, the supply power at tt is 24.86 mW
+current over 0.894, the supply power at tt is REFERENCE_MW
 (doc/records/reference_area.txt, ``make reference-record``).
 
-The stated maximum input is -22 dBm in either setting, the highest step of
-the compression bench at which no HBT passes 1.5 V collector to emitter at
-2.1 V at any corner (1.39 V at most, ff_cold) and the MOS capacitors see at
-most 2.52 V from gate to tank against the kit's 3.0 V. Above it the tank's
-crest is not bounded: at ff_cold Q2 reaches 1.53 V at -19 dBm and 2.05 V at
--10 dBm.
+The stated maximum input in high gain is -22 dBm in either setting, the
+highest step of the compression bench at which no HBT passes 1.5 V collector
+to emitter at 2.1 V at any corner and tone (1.40 V at most, ff_cold) and the
+MOS capacitors see at most 2.53 V from gate to tank against the kit's 3.0 V.
+Above it the tank's crest is not bounded: at ff_cold Q2 reached 1.53 V at
+-19 dBm and 2.05 V at -10 dBm before the modes were added. In low gain the
+stated maximum input is -10 dBm (section 6).
 
 The corners of the specification move MOS and passive capacitance together.
 The short benches were also run at six crossings of the corner ranges (ff
 MOS with wcs passives and HBT, ss MOS with bcs, at both ends of supply and
 temperature) with ``records/crossings.toml`` (``make crossings``). signoff's
-row lines of that run are kept in doc/records/crossings.txt. Every row is
-met there, the selectivity with at least 3.3 dB.
+row lines of that run are kept in doc/records/crossings.txt. Every row was
+met there, the selectivity with at least 3.3 dB. That record is of the
+drawing before the modes, and has not been run again on this one.
 
 5. Circuit
 ==========
@@ -244,7 +245,34 @@ corner, the timing rows at the corner's own supply.
 
 .. include:: corner_tables_modes.rst
 
-MODES_FIGURES
+The gain step is 16.1 to 17.3 dB in the lower setting and 15.8 to 16.9 dB in
+the upper one at the five corners, and 15.5 to 17.6 dB over the 20 mismatch
+samples at tt. In low gain S11 is at most -8.8 dB (ff_cold), mu at least
+1.10, the peak S21 -0.7 to 3.0 dB and the noise figure 13.4 to 15.7 dB. Low
+gain does not compress by 1 dB up to the compression bench's last step of
+-10 dBm at any corner, and there every HBT stays at or below 1.31 V and the
+MOS capacitors at or below 2.35 V from gate to tank at 2.1 V. The stated
+maximum input is therefore -22 dBm in high gain and -10 dBm in low gain at
+every corner, with the Vce of the table's two stress rows.
+
+In power-down the LNA draws 2.3 to 2.9 uA from vdd and the iref pin together
+at 2.1 V, with the outside reference source on or off, nearly all of it in
+the two dividers. Turn-on takes at most 0.84 us (ss_cold), turn-off at most
+0.18 us, and a gain step settles within 0.49 us. Through every transition
+each HBT stays at or below 1.36 V, Q2b's emitter junction is reversed by at
+most 1.32 V against the kit's 1.6 V, and every thin-oxide device stays at or
+below 1.17 V (the multiplier's cascode, at ff_hot as enable rises). At tt the
+supply power in low gain is 1.4 uW below that in high gain, read on two
+copies at the same moment. With enable high and the reference source off,
+the supply current is 0.31 to 0.58 mA.
+
+The modes bench reads currents, not a tone, because a 5 GHz tone over
+microseconds at every corner would take most of CI's time. A recorded run
+with a -30 dBm tone at 5.25 GHz (``make modes-record``,
+doc/records/modes_tone.txt) gives the tone gain 1 us after enable rises
+against its final value at tt and ss_cold, and the output through a gain
+step at tt. The tone is gated on in 20 ns bursts before each reading, since
+the tank settles within a nanosecond. MODES_RECORD
 
 7. Testbenches
 ==============

@@ -270,7 +270,9 @@ The findings and their coverage are given in the following table.
        the worst tone. The edge still compressed first at ff_cold
        (-21.96 dBm after the tank was recentred), so the sink has 70
        emitters and the output bleed is 2 um long (note 61).
-     - COMPRESSION_RESULT
+     - compression bench, five corners: input P1dB at least -20.46 dBm in the
+       lower setting and -21.42 dBm in the upper one (ff_cold, 5.825 GHz),
+       against -21.6 dBm.
    * - D30
      - The multiplier's drain hung from vdd, so its clamp conducted into
        iref (4.4 uA at ff_hot, 2.1 V) and with the reference off the LNA
@@ -280,7 +282,10 @@ The findings and their coverage are given in the following table.
        reference node, fed by the keep-alive, so it follows that node at any
        supply, and both clamps are gone (notes 48 to 52). With the reference
        off the keep-alive holds Q1 at a few tens of microamperes.
-     - BIAS_RESULT
+     - bias bench, five corners at 1.9 and 2.1 V: supply current with
+       the reference off 0.31 to 0.58 mA against 1 mA; Q1 3.57 to 3.91 mA.
+       make bias-record (doc/records/bias_supply.txt): Q1 at 1.9 and 2.1 V
+       at tt and ff_hot.
    * - D31
      - The coil model's inductance nearly doubles at low frequency (Le
        0.675 nH at 0.1 GHz), and its comments did not say so.
@@ -295,7 +300,8 @@ The findings and their coverage are given in the following table.
      - sg13_hv series switches at the top of the cascode base's and the
        follower's feeds, the bleeds switched, the bases pulled low, and the
        cascode node and the follower's output held by megohm dividers.
-     - PD_RESULT
+     - modes bench, five corners at 2.1 V: 2.3 to 2.9 uA in power-down;
+       every HBT at most 1.36 V in power-down and through both transitions.
    * - M33
      - The reference pin in power-down either sinks 100 uA or lifts the
        thin-oxide gates to 2.1 V.
@@ -303,7 +309,8 @@ The findings and their coverage are given in the following table.
      - An sg13_hv_pmos switch opens the pin and the inner node is pulled to
        vss. The modes bench runs the outside source from a supply of its own
        and reads the pin's current in series.
-     - PIN_RESULT
+     - modes bench, five corners at 2.1 V: the same 2.3 to 2.9 uA with the
+       source on and off; every thin-oxide device at most 1.17 V.
    * - M34
      - A zero-biased Schottky clamp at the tank conducts 1 to 3 mA at the
        crest of the 1-dB point and adds about 120 fF that does not track the
@@ -311,14 +318,16 @@ The findings and their coverage are given in the following table.
      - high
      - No clamp. The high-gain maximum input stays at -22 dBm, and strong
        signals are met in low gain (signoff/pending, lna_maximum_input).
-     - LOWGAIN_RESULT
+     - compression_low_gain bench, five corners at 2.1 V: every HBT at most
+       1.31 V at -10 dBm, the MOS capacitors at most 2.35 V.
    * - M35
      - A steering ratio of 3 gives 12.04 dB nominally and misses 12 dB with
        the kit's area mismatch and the ground bonds' impedance.
      - high
      - Q2 and Q2b from equal units of two emitters, two and ten of them
        (ratio 5), and the gain step in the mismatch runs.
-     - STEP_RESULT
+     - sp bench: the step is 15.8 to 17.3 dB at the five corners and 15.5
+       to 17.6 dB over the 20 mismatch samples at tt.
 
 2. Recorded runs
 ================

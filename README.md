@@ -43,37 +43,47 @@ on its extraction.
 ## Results
 
 The table gives the worst value over the five corners of the specification
-(tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/lna.toml`,
-run on commit d727727 outside CI, simulated on the extracted core with the
-lumped coils. That run and `signoff run signoff/lna_core.toml` on the same
-commit both ended in SIGNOFF PASS. The commits after it change only
-documents and records.
+(tt, ss_cold, ss_hot, ff_cold, ff_hot) from the sign-off run of `.ci/run` on
+a clean clone at commit 8c8a962, simulated on the extracted core with the
+lumped coils. That run's verdicts are given below the table. The commits
+after it change only documents and records.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21, lower setting, 5.15 to 5.35 GHz | at least 12 dB | 15.2 dB | ss_hot | sp bench, extracted |
-| S21, upper setting, 5.47 to 5.825 GHz | at least 12 dB | 12.5 dB | ss_hot | sp bench, extracted |
-| S11, both settings, 5.15 to 5.825 GHz | at most -6 dB | -8.9 dB | ff_cold | sp bench, extracted |
-| S21 at 5.25 GHz, lower over upper setting | at least 3 dB | 4.3 dB | ff_cold | sp bench, extracted |
-| S21 at 5.75 GHz, upper over lower setting | at least 3 dB | 4.3 dB | ss_hot | sp bench, extracted |
-| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.17 | ss_cold | sp bench, extracted |
-| Noise figure, 5.15 to 5.825 GHz | at most 4.0 dB | 3.57 dB | ss_hot | noise bench, extracted |
-| Noise figure at tt (stretch) | at most 3.5 dB | 2.37 dB | tt | noise bench, extracted |
-| Tone gain from power-up, both settings | at least 12 dB | 15.2 dB | ss_hot | tran bench, extracted |
-| Supply power at 2.0 V, 27 C, tt | at most 26 mW | 22.4 mW | tt | tran bench, extracted |
-| Supply power, 20 mismatch samples | at most 26 mW | 23.4 mW | tt | tran bench, extracted |
-| S21 with 20 mismatch samples, lower / upper band | at least 12 dB | 16.6 / 14.6 dB | tt | sp bench, extracted |
+| S21, lower setting, 5.15 to 5.35 GHz | at least 12 dB | 15.0 dB | ss_hot | sp bench, extracted |
+| S21, upper setting, 5.47 to 5.825 GHz | at least 12 dB | 12.8 dB | ss_hot | sp bench, extracted |
+| S11, both settings, 5.15 to 5.825 GHz | at most -6 dB | -9.0 dB | ff_cold | sp bench, extracted |
+| S21 at 5.25 GHz, lower over upper setting | at least 3 dB | 3.7 dB | ff_cold | sp bench, extracted |
+| S21 at 5.75 GHz, upper over lower setting | at least 3 dB | 5.1 dB | ss_hot | sp bench, extracted |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.10 | ss_cold | sp bench, extracted |
+| Noise figure, 5.15 to 5.825 GHz | at most 4.0 dB | 3.87 dB | ss_hot | noise bench, extracted |
+| Noise figure at tt (stretch) | at most 3.5 dB | 2.66 dB | tt | noise bench, extracted |
+| Tone gain from power-up, both settings | at least 12 dB | 14.9 dB | ss_hot | tran bench, extracted |
+| Supply power at 2.0 V, 27 C, tt | at most 26 mW | 22.3 mW | tt | tran bench, extracted |
+| Supply power, 20 mismatch samples | at most 26 mW | 23.6 mW | tt | tran bench, extracted |
+| S21 with 20 mismatch samples, lower / upper band | at least 12 dB | 16.1 / 14.9 dB | tt | sp bench, extracted |
 | Highest HBT Vce at 2.1 V from power-up | at most 1.5 V | 1.45 V | ff_cold | tran bench, extracted |
-| Mirror overshoot on a reference step | at most 20% | 5.3% | ff_cold | bias bench, extracted |
-| Input P1dB, 5.3 and 5.7 GHz (own rows) | at least -21.6 dBm | -20.9 dBm | ff_cold | model bench, extracted |
-| HBT Vce at the stated maximum input of -22 dBm, 2.1 V (own row) | at most 1.5 V | 1.39 V | ff_cold | compression bench, extracted |
-| MOS capacitor gate to tank at -22 dBm, 2.1 V (own row) | at most 3.0 V | 2.52 V | ff_cold | compression bench, extracted |
-| Q1 and Q4 Vce with the reference off, 2.1 V (own rows) | at most 1.5 V | 1.21 V | ff_hot | bias bench, extracted |
-| Helper Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 1.03 / 0.68 V | ss_cold | tran bench, extracted |
-| Multiplier Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 1.06 / 0.93 V | ss_cold, ss_hot | tran bench, extracted |
-| VDD - V(iref) (own row) | at least 0.3 V | 0.46 V | ss_cold | bias bench, extracted |
-| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | -9.39 dBm | ff_cold | model bench, model fitted to the extracted core |
-| Model against transistors, peak gain in each band | within 1 dB | 0.015 dB | tt | model bench, model and extracted core |
+| Mirror overshoot on a reference step | at most 20% | 9.4% | ff_cold | bias bench, extracted |
+| Input P1dB, worst tone of each setting (own rows) | at least -21.6 dBm | -21.42 dBm | ff_cold, 5.825 GHz | compression bench, extracted |
+| HBT Vce at the stated maximum input of -22 dBm, high gain, 2.1 V (own row) | at most 1.5 V | 1.40 V | ff_cold | compression bench, extracted |
+| MOS capacitor gate to tank at -22 dBm, 2.1 V (own row) | at most 3.0 V | 2.53 V | ff_cold | compression bench, extracted |
+| Q1 and Q4 Vce with the reference off, 2.1 V (own rows) | at most 1.5 V | 1.32 V | ff_hot | bias bench, extracted |
+| Helper Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 0.47 / 0.76 V | ff_hot, ss_cold | tran bench, extracted |
+| Multiplier Vds and Vgd at 2.1 V, power-up included (own rows) | at most 1.2 V | 0.45 / 0.55 V | ff_hot, ss_cold | tran bench, extracted |
+| VDD - V(iref) (own row) | at least 0.3 V | 0.43 V | ss_cold | bias bench, extracted |
+| Supply current, enable high, reference off (own row) | at most 1 mA | 0.58 mA | ff_hot | bias bench, extracted |
+| Q1 and Q4 held by the keep-alive, reference off (own row) | at least 5 uA | 1.45 uA, unmet | ss_cold | bias bench, extracted |
+| Gain step at 5.25 / 5.75 GHz (own rows) | 12 to 20 dB | 15.8 to 17.3 dB | ss_hot, ff_cold | sp bench, extracted |
+| Gain step, 20 mismatch samples (own rows) | 12 to 20 dB | 15.5 to 17.6 dB | tt | sp bench, extracted |
+| S11 and mu in low gain (own rows) | at most -6 dB, above 1 | -8.8 dB, 1.10 | ff_cold, ss_cold | sp bench, extracted |
+| HBT Vce at -10 dBm in low gain, 2.1 V (own row) | at most 1.5 V | 1.31 V | ff_hot | compression_low_gain bench, extracted |
+| Power-down current, reference source on / off, 2.1 V (own rows) | at most 10 uA | 2.9 / 2.9 uA | ff_cold | modes bench, extracted |
+| Turn-on / turn-off (own rows) | at most 1 us | 0.84 / 0.18 us | ss_cold | modes bench, extracted |
+| Gain step settling, either way (own row) | at most 1 us | 0.49 us | ss_hot | modes bench, extracted |
+| HBT Vce / thin-oxide voltage through the modes, 2.1 V (own rows) | at most 1.5 / 1.2 V | 1.36 / 1.17 V | ss_hot, ff_hot | modes bench, extracted |
+| Supply power in high gain less low gain (own row) | at least 0 | 1.4 uW | tt | modes bench, extracted |
+| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | IIP3_WORST | IIP3_WHERE | model bench, model fitted to the extracted core |
+| Model against transistors, peak gain in each band | within 1 dB | MODEL_ERR | MODEL_WHERE | model bench, model and extracted core |
 
 The behavioural model (model/lna.va, Verilog-A compiled by OpenVAF) is fitted
 at each corner to the transistors' AC response and single-tone compression,
@@ -113,7 +123,8 @@ the own latch-up and spacing checks on it, `make extract` writes the
 extracted netlist that the rows simulate, `make layout-plot` redraws
 doc/plots/layout.png, `make crossings` runs the short benches at the
 crossings of the corner ranges (outside CI, about 4 minutes), `make
-merge-record`, `make coil-record`, `make reference-record` and `make
+merge-record`, `make coil-record`, `make coil-ac-record`, `make
+reference-record`, `make bias-record`, `make modes-record` and `make
 ground-record` write the records in doc/records, `make
 twotone-record` runs the transistors' two-tone IIP3 at tt (outside CI), `make model` compiles the model, `make records`
 repeats the one-off runs kept in the design review, and `make tables` writes
