@@ -81,7 +81,7 @@ With 20 fixed-seed mismatch samples at tt, S21 in the lower band is at least
 23.6 mW against the specification's 26 mW (the same run, extracted core). The kit gives every npn13G2 instance its own 10% area
 spread, so the reference is built from eight instances (3.5%). With the
 reference's area at -3 sigma of that spread, emulated by the reference
-current over 0.894, the supply power at tt is REFERENCE_MW
+current over 0.894, the supply power at tt is 24.90 mW
 (doc/records/reference_area.txt, ``make reference-record``).
 
 The stated maximum input in high gain is -22 dBm in either setting, the

@@ -284,8 +284,10 @@ The findings and their coverage are given in the following table.
        off the keep-alive holds Q1 at a few tens of microamperes.
      - bias bench, five corners at 1.9 and 2.1 V: supply current with
        the reference off 0.31 to 0.58 mA against 1 mA; Q1 3.57 to 3.91 mA.
-       make bias-record (doc/records/bias_supply.txt): Q1 at 1.9 and 2.1 V
-       at tt and ff_hot.
+       make bias-record (doc/records/bias_supply.txt): Q1 3.69 and
+       3.79 mA at 1.9 and 2.1 V at tt, 3.74 and 3.86 mA at ff_hot, so Q1
+       still follows the supply by 1.3% per 0.1 V, which the drain feed
+       did not remove; the cause is not yet found.
    * - D31
      - The coil model's inductance nearly doubles at low frequency (Le
        0.675 nH at 0.1 GHz), and its comments did not say so.
