@@ -630,3 +630,32 @@ otherwise that one figure is missing and only its row fails.
 The compression deck with the band edges took 2.2 times as long, and the
 model bench, which runs it, grew from 48 to 127 s at tt. The model bench
 runs the deck with ``edges = 0``, which drops the edge copies.
+
+65. The started mirror's operating point
+========================================
+
+With the start-up device in, the bias bench's operating point failed at
+ss_cold and ss_hot at 2.1 V on the extracted core, and a nodeset at the
+voltages of a converged corner moved the failures to other corners. The
+bench now ramps the supply from 0, so the run starts from the trivial
+operating point and the mirror starts through its own start-up device, with
+the reference stepped 1.7 us after the ramp.
+
+66. The keep-alive follows the supply
+=====================================
+
+From the supply ramp the keep-alive holds Q1 at only 1.45 uA at ss_cold and
+1.9 V, against the own row's 5 uA: the 0.59 Mohm keep-alive runs from the
+supply into the cascodes' gate, which sits at 1.67 V there, so it passes
+0.39 uA. A smaller resistor that reaches 5 uA there would add about 3.5% to
+Q1 at ff_hot with the reference on. The row is open in signoff/pending.
+
+67. Two faults' builds raced for the kit's temporary files
+==========================================================
+
+With two faults that redraw the core, their builds ran at once and one
+failed: the kit's PCell library writes its preprocessed modules into the
+temporary folder under fixed names and removes them after loading, so one
+build lost a file that the other had written (``via_stack_code_pre.py``). The
+faults check failed in CI for that reason alone. Each tree now draws with a
+temporary folder of its own.
