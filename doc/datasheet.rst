@@ -64,9 +64,12 @@ Corners                          tt 2.0 V 27 C, ss_cold 1.9 V -20 C,
 4. Electrical characteristics
 =============================
 
-The following table gives each figure at each corner from
-``signoff run signoff/lna.toml`` in the run of ``.ci/run`` on a clean clone
-at commit 8c8a962 (``make tables`` after the run). The Source
+The following table gives each figure at each corner from ``signoff run
+signoff/lna.toml`` at commit 03018be for the sp, noise, tran, varactor,
+compression and modes benches (that run was stopped before its faults), and
+from ``signoff sim`` of the bias and model benches at commit bf9235f, which
+draws and extracts the same core (``make tables`` on those runs). The sign-off
+run of ``.ci/run`` at commit 8c8a962 gave the same bias and tran figures. The Source
 column says whether a figure comes from the extracted core, from the
 varactor block's schematic or from the behavioural model. The band figures
 are the worst over the band, and the highest Vce and the helper's voltages
@@ -240,7 +243,7 @@ gate. The two dividers draw nearly all of the power-down current.
 -----------
 
 The following table gives the modes' figures at each corner from the same
-run as section 4. The power-down and stress rows are taken at 2.1 V at every
+runs as section 4. The power-down and stress rows are taken at 2.1 V at every
 corner, the timing rows at the corner's own supply.
 
 .. include:: corner_tables_modes.rst
@@ -272,7 +275,11 @@ with a -30 dBm tone at 5.25 GHz (``make modes-record``,
 doc/records/modes_tone.txt) gives the tone gain 1 us after enable rises
 against its final value at tt and ss_cold, and the output through a gain
 step at tt. The tone is gated on in 20 ns bursts before each reading, since
-the tank settles within a nanosecond. MODES_RECORD
+the tank settles within a nanosecond. That record has not yet run to its
+end on this drawing: its first version started the step copy from an
+enabled operating point, which failed at ss_cold, and the corrected deck
+takes longer than a single sitting allowed (signoff/pending,
+lna_modes_tone_record).
 
 7. Testbenches
 ==============

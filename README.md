@@ -43,10 +43,14 @@ on its extraction.
 ## Results
 
 The table gives the worst value over the five corners of the specification
-(tt, ss_cold, ss_hot, ff_cold, ff_hot) from the sign-off run of `.ci/run` on
-a clean clone at commit 8c8a962, simulated on the extracted core with the
-lumped coils. That run's verdicts are given below the table. The commits
-after it change only documents and records.
+(tt, ss_cold, ss_hot, ff_cold, ff_hot), simulated on the extracted core with
+the lumped coils. The bias and tran rows come from the sign-off run of
+`.ci/run` on a clean clone at commit 8c8a962, the model rows from `signoff
+sim` of the model bench at commit bf9235f, and the other rows from `signoff
+run signoff/lna.toml` at commit 03018be, which was stopped before its faults.
+The three commits draw and extract the same core, and between 03018be and
+8c8a962 only the bias bench changed, to start from a supply ramp. The
+verdicts are given below the table.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -82,19 +86,36 @@ after it change only documents and records.
 | Gain step settling, either way (own row) | at most 1 us | 0.49 us | ss_hot | modes bench, extracted |
 | HBT Vce / thin-oxide voltage through the modes, 2.1 V (own rows) | at most 1.5 / 1.2 V | 1.36 / 1.17 V | ss_hot, ff_hot | modes bench, extracted |
 | Supply power in high gain less low gain (own row) | at least 0 | 1.4 uW | tt | modes bench, extracted |
-| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | IIP3_WORST | IIP3_WHERE | model bench, model fitted to the extracted core |
-| Model against transistors, peak gain in each band | within 1 dB | MODEL_ERR | MODEL_WHERE | model bench, model and extracted core |
+| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | -8.96 dBm | ff_cold | model bench, model fitted to the extracted core |
+| Model against transistors, peak gain in each band | within 1 dB | 0.023 dB | ff_cold | model bench, model and extracted core |
 
 The behavioural model (model/lna.va, Verilog-A compiled by OpenVAF) is fitted
 at each corner to the transistors' AC response and single-tone compression,
 with g1, g3 and the tank fitted for each setting. A transistor two-tone run at
-tt (`make twotone-record`) gives an IIP3 within 0.4 dB of the model's.
+tt (`make twotone-record`) gave an IIP3 within 0.4 dB of the model's on the
+drawing before the modes; it has not been run again on this one.
+
+In the run of `.ci/run` at 8c8a962, `signoff run signoff/lna.toml` ended in
+SIGNOFF FAIL. Its spec check was open with 47 of 48 items met: the own row
+keep_alive (Q1 held at 1.45 uA at ss_cold with the reference off, against
+5 uA) stands in signoff/pending. Its faults check failed because the two
+faults that redraw the core built at once and raced for the kit's PCell
+library's temporary files, so no fault was judged. Commit 7452da2 gives each
+tree a temporary folder of its own. On that commit the two builds ran at once
+without error, the steering fault gave a gain step of -16.1 to -17.3 dB at the
+five corners (`signoff sim`, caught by gain_step_low) and the sink fault an
+IIP3 of -17.7 dBm at tt (caught by iip3_low), but the faults check of
+`signoff run` has not been run to its end on it. With keep_alive open, the
+verdict expected of `signoff run signoff/lna.toml` is SIGNOFF OPEN, not
+SIGNOFF PASS.
 
 The drawn core (signoff/lna_core.toml) passes the kit's DRC and LVS, and its
-tone gain from power-up is at least 15.2 dB at its three corners (SIGNOFF PASS). The
+tone gain from power-up is at least 14.9 dB at its three corners: `signoff
+run signoff/lna_core.toml` ended in SIGNOFF PASS at commit 7452da2. The
 datasheet (doc/datasheet.rst) gives every figure at every corner, and
-doc/plots holds S21, S11, the noise figure and the compression curve at tt
-and the layout. The design has no logic beyond the sg13_hv inverters that make
+doc/plots holds S21, S11, the noise figure and the compression curve at tt,
+which are of the drawing before the modes and were not made again (`make`),
+and the layout, which is of this one. The design has no logic beyond the sg13_hv inverters that make
 the mode pins' complements, because the pins are static, so no logic bench
 or digital flow applies.
 
@@ -113,7 +134,7 @@ build/venv by both commands below.
 | `make` | runs every bench at the typical corner and writes build/results/table.md and the plots in doc/plots |
 | `make test` | compiles the model, draws and extracts the core, runs the own rule checks and the tests (pytest), prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
-On 8 cores `make test` takes about a quarter of an hour. The signed-off
+On 8 cores `make test` took 37 minutes for the spec check of signoff/lna.toml alone in the run of `.ci/run` at 8c8a962, above the 30 minutes aimed at: the compression benches at four tones in both gain modes are most of it. The signed-off
 netlist merges the 234 MOS capacitor fingers into two kit devices with m,
 which is exact for fingers whose drain, source and well share one net and
 makes the tran bench about fourteen times faster.
