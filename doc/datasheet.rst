@@ -437,10 +437,12 @@ not extract. doc/plots/layout.png shows the core.
 
 Every row of the specification is built and judged, and so are the modes'
 own rows. signoff/pending holds three limitations of signoff, each with what
-stands in for it, and two open items of the project's own: the stated
-maximum input in high gain of -22 dBm falls short of the -10 dBm aimed at,
-which low gain meets, and the benches do not yet feed the chip's vss through
-its down-bonds. The planted faults are given in the following table, and
+stands in for it, one unmet own row and three open items of the project's
+own. The own row keep_alive holds Q1 at 1.45 uA at ss_cold with the
+reference off, against 5 uA (note 66). The stated maximum input in high gain
+of -22 dBm falls short of the -10 dBm aimed at, which low gain meets, the
+benches do not yet feed the chip's vss through its down-bonds, and the tone
+records through the modes have not yet run to their end. The planted faults are given in the following table, and
 each must be caught by its row or check in ``signoff run``.
 
 =========================  ==========================================  =============

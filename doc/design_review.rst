@@ -13,7 +13,9 @@ of the drawn core, cases D28 to D31 from the review of its repairs, and cases
 M32 to M35 from the review of the modes' plan. Results of R1 to S3 are from the first
 cut on the schematic. Results of C9 to C14 are from ``signoff sim`` on the
 extracted core (``records/crossings.toml`` for the crossings) unless a row
-says schematic. The five corners' figures are from the sign-off run of CI.
+says schematic. The five corners' figures of D15 to D24 are from the sign-off run
+of CI, and those of D28 to M35 from the runs that section 4 of the datasheet
+names.
 
 1. Findings
 ===========

@@ -172,8 +172,16 @@ limitations of signoff, each with what stands in for it: the varactor's well
 junction sits one level above the drawn core, the core is simulated from its
 own netlist (the kit's MOS gate capacitance restored and the MOS capacitor
 fingers merged), and the nets that the benches probe are ports of their
-blocks. It also holds two open items of the project's own. The stated
-maximum input is -22 dBm, short of the -10 dBm aimed at, because the tank's
-crest is not bounded. The benches keep the chip's vss on the bench ground,
-because with its down-bonds (0.3 nH) mu falls to 0.73 at ff_cold on
-today's drawing of the input.
+blocks. It also holds one unmet own row and three open items of the
+project's own. The keep-alive holds Q1 at 1.45 uA at ss_cold with the
+reference off, against the own row's 5 uA, because it runs from the supply
+into a node 0.23 V below it there. The stated maximum input in high gain is
+-22 dBm, short of the -10 dBm aimed at, because the tank's crest is not
+bounded; low gain meets -10 dBm. The benches keep the chip's vss on the bench
+ground, because with its down-bonds (0.3 nH) mu falls to 0.73 at ff_cold on
+today's drawing of the input. The tone records through the modes (`make
+modes-record`) have not yet run to their end. The noise figure at ss_hot is
+3.87 dB, 0.13 dB inside the specification's 4.0 dB, because the cascode
+node's wiring in this drawing costs about 0.2 dB (design note 60), and the
+upper band edge's input 1-dB point at ff_cold is -21.42 dBm against the own
+row's -21.6 dBm; both margins are thin.
