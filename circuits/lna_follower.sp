@@ -37,12 +37,12 @@ Xrout fout ocap vss  rppd w=12u l=0.6u          ; 19 ohm series build-out, well 
 Xcout ocap rfout  cap_cmim w=45u l=45u          ; 3 pF
 Xrbl  rfout vss vss  rppd w=0.5u l=2u           ; bleed
 
-* sink, 13 x 5 emitters, 65/8 of the reference
-* At 65 emitters the supply takes 24.9 mW with the reference 3 sigma small
-* (22.4 mW typical), and the upper setting's input 1-dB point is -20.93 dBm
-* at ff_cold. At 60 emitters, with the earlier drain clamp of the reference
-* multiplier, the power fell by 1.1 mW and that point to -21.24 dBm.
-Xrc4  fout sink vss  rppd w=10u l=0.5u          ; drops 0.12 V, so Q4 stays below 1.5 V
+* sink, 14 x 5 emitters, 70/8 of the reference
+* The follower, not the tank, compresses first at the upper band edge. At 65
+* emitters the input 1-dB point at 5.825 GHz and ff_cold was -21.96 dBm; at
+* 70, with the 2 um bleed, it is -21.42 dBm, and the supply takes 22.3 mW at
+* tt and 24.9 mW with the reference 3 sigma small.
+Xrc4  fout sink vss  rppd w=10u l=0.5u          ; drops 0.13 V, so Q4 stays below 1.5 V
 Xq4a  sink sbase vss vss  npn13G2 Nx=5
 Xq4b  sink sbase vss vss  npn13G2 Nx=5
 Xq4c  sink sbase vss vss  npn13G2 Nx=5
@@ -65,7 +65,7 @@ Xpsb  sbase enb vss vss  sg13_hv_nmos w=2u l=0.45u ng=1  ; cuts the sink with Q3
 * With a small Cb4, the follower swing reaches Q4's base through its
 * collector-base capacitance, and Q4's transconductance turns it into RF
 * current. At 0.15 pF that branch drew more RF current than the 50 ohm load,
-* and Q3 cut off near -7 dBm of output. The sink's 6.23 mA (tt) then sets
+* and Q3 cut off near -7 dBm of output. The sink's 6.5 mA (tt) then sets
 * the output 1-dB point, with Q3 cutting off at the trough.
 
 * Q3 always carries the bleed, so Q4 stays below 1.5 V while it has no bias.
