@@ -20,6 +20,8 @@ import pya
 
 NPN5 = {"Nx": 5}
 NPN2 = {"Nx": 2}
+MOS = ("nmos", "nmosHV", "pmosHV")
+THICK = ("nmosHV", "pmosHV")
 MIM50 = {"w": "50u", "l": "50u"}
 MIM70 = {"w": "70u", "l": "70u"}
 
@@ -184,11 +186,12 @@ ROW_ORDER = ["tie", "dummy"]
 for index, name in enumerate(band("row")):
     ROW_ORDER += [name, "tie"] if index % 2 == 0 else [name]
 ROW_ORDER += ["dummy", "tie"]
+KINDS = {row[0]: row[1] for row in DEVICES}
 PARTS_ORDER = ["tie"]
 for index, name in enumerate(band("parts")):
     # a transistor keeps its N+ within reach of a substrate tie on either
     # side; the input's parts and the first multiplier units keep their pitch
-    mos = {row[0]: row[1] for row in DEVICES}[name] in ("nmos", "nmosHV", "pmosHV")
+    mos = KINDS[name] in MOS
     if mos and PARTS_ORDER[-1] != "tie" and index > 12:
         PARTS_ORDER.append("tie")
     PARTS_ORDER += [name, "tie"] if index % 3 == 2 else [name]
@@ -502,9 +505,6 @@ def helper(cell, origin_x, fingers, nets):
 
 # Thick-oxide switches carry the oxide over their gate contact, and a PMOS
 # gets an ntap for its body in a well that takes in the contact and the tie.
-MOS = ("nmos", "nmosHV", "pmosHV")
-THICK = ("nmosHV", "pmosHV")
-
 
 def thick_oxide(origin_x, y0, box):
     rect("ThickGateOx", origin_x - 1.25, y0 - 0.95, origin_x + box.right, y0 + box.top)
@@ -847,7 +847,9 @@ def top_mos(name, x):
     origin_x = x + 2.0 - box.left
     lift = 4.5
     draw, drops = helper(cell, origin_x, int(params["ng"]), nets[:3])
-    ops = [lambda y0: draw(y0 + lift), lambda y0: thick_oxide(origin_x, y0 + lift, box)]
+    ops = [lambda y0: draw(y0 + lift)]
+    if kind in THICK:
+        ops.append(lambda y0: thick_oxide(origin_x, y0 + lift, box))
     tie_x = right = origin_x + box.right + 0.8
     if kind == "pmosHV":
         ops.append(lambda y0: well_tie(origin_x, tie_x, y0 + lift, box))
