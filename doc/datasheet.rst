@@ -284,7 +284,8 @@ lna_modes_tone_record).
 7. Testbenches
 ==============
 
-Every bench feeds VDD through 1 nH and 0.2 ohm (a bond wire), feeds iref
+The figures are taken at the rfin pin, with no pad or ESD capacitance
+there. Every bench feeds VDD through 1 nH and 0.2 ohm (a bond wire), feeds iref
 through the same sg13_hv_pmos mirror from VDD, drives the band pin through
 1 kohm and loads rfout with 50 ohm. The benches are given in the following
 table.
@@ -331,9 +332,10 @@ varactor     admittance of the switched capacitor block at 5.5 GHz, with the
 
 The chip's vss is on the bench ground in every bench. With the bench part
 bench_ground (0.3 nH and 0.1 ohm of down-bonds) in the sp bench, mu falls to
-0.73 at ff_cold on today's drawing (``make ground-record``,
-doc/records/ground_path.txt), so that ground path waits for the input block
-to be redrawn at the coil pins. Records run outside CI are kept in
+0.73 at ff_cold on the drawing before the modes
+(doc/records/ground_path.txt, ``make ground-record``), not run again on this
+one, so that ground path waits for the input block to be redrawn at the coil
+pins. Records run outside CI are kept in
 doc/records with their commit: ``make merge-record`` (the merged MOS
 capacitor fingers against the unmerged ones), ``make coil-record`` (Q1's
 current against Le's DC resistance), ``make reference-record`` and ``make
@@ -383,7 +385,8 @@ IIP3 of -7.07 dBm in the lower setting and -7.18 dBm in the upper setting.
 The model bench at tt gave -7.45 and -6.79 dBm in the same session, so the
 model's IIP3 lies within 0.4 dB of the transistors'. The two sides of the
 transistors' products differ by up to 0.2 dB, which a memoryless cubic
-cannot show.
+cannot show. That record is of the drawing before the modes and has not been
+run again on this one.
 
 9. Layout
 =========

@@ -200,9 +200,10 @@ The findings and their coverage are given in the following table.
      - high
      - Le returns through its own pin vsse on lna. The bench part
        bench_ground (0.3 nH, 0.1 ohm) feeds the chip's vss. With it in the
-       sp bench mu falls to 0.73 at ff_cold near 6.1 GHz, because the
-       output current's return moves the chip's vss and the input nets
-       carry 63 fF to vss in today's drawing (note 34). The benches keep
+       sp bench mu falls to 0.73 at ff_cold near 6.1 GHz on the drawing
+       before the modes, not run again on this one, because the output
+       current's return moves the chip's vss and the input nets carried
+       63 fF to vss in that drawing (note 34). The benches keep
        vss on the bench ground until the input block is redrawn at the
        coil pins. Open.
      - make ground-record (doc/records/ground_path.txt), sp at tt, ss_hot,

@@ -179,7 +179,8 @@ into a node 0.23 V below it there. The stated maximum input in high gain is
 -22 dBm, short of the -10 dBm aimed at, because the tank's crest is not
 bounded; low gain meets -10 dBm. The benches keep the chip's vss on the bench
 ground, because with its down-bonds (0.3 nH) mu falls to 0.73 at ff_cold on
-today's drawing of the input. The tone records through the modes (`make
+the drawing before the modes (doc/records/ground_path.txt), not run again on
+this one. The tone records through the modes (`make
 modes-record`) have not yet run to their end. The noise figure at ss_hot is
 3.87 dB, 0.13 dB inside the specification's 4.0 dB, because the cascode
 node's wiring in this drawing costs about 0.2 dB (design note 60), and the
