@@ -11,15 +11,18 @@
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* The run copy starts powered down, enable rises at ten, low_gain rises at
-* tgain and falls at tback, enable falls at toff. The off copy keeps enable
-* at 0 V and its reference source off throughout. Each final value is the
-* average over the last tfinal before the next step.
-.param ton    = 0.5u
-.param tgain  = 2u
-.param tback  = 3.5u
-.param toff   = 5u
-.param tstop  = 6.5u
+* Every copy powers up from 0 V with enable low, as a receiver that is off
+* does, and starts from an operating point with nothing on. The supply
+* ramps over tramp, enable rises at ton, low_gain rises at tgain and falls
+* at tback, enable falls at toff. The off copy keeps enable at 0 V and its
+* reference source off throughout. Each final value is the average over the
+* last tfinal before the next step.
+.param tramp  = 300n
+.param ton    = 2.5u
+.param tgain  = 4u
+.param tback  = 5.5u
+.param toff   = 7u
+.param tstop  = 8.5u
 .param tedge  = 10n
 .param tfinal = 100n
 .param tmax   = 5n
@@ -40,8 +43,10 @@
 * The outside reference runs from a supply of its own, so that the sense
 * sources see the vdd pin alone, and the iref pin's current is read in
 * series with the pin. The reference's own diode branch is not counted.
-Vdd       supply  0         {vdd}
-Vref      refsup  0         {vdd}
+* Both supplies ramp together, and the reference current starts halfway,
+* where its mirror can carry it.
+Vdd       supply  0         pwl(0 0 {tramp} {vdd})
+Vref      refsup  0         pwl(0 0 {tramp} {vdd})
 Vsen_run  supply  vdd_run   0
 Vsen_off  supply  vdd_off   0
 Vsen_low  supply  vdd_low   0
@@ -52,7 +57,7 @@ Xsup_low  vdd_low chip_low  bench_supply
 * ----------------------------------------------------------------------------
 * Run copy, lower setting, reference on
 * ----------------------------------------------------------------------------
-Iset_run    iset_run   0          100u
+Iset_run    iset_run   0          pwl(0 0 {tramp/2} 0 {tramp} 100u)
 Xiref_run   iset_run   mirr_run   refsup  bench_iref
 Vpin_run    mirr_run   iref_run   0
 Rband_run   0          band_run   1k
@@ -69,7 +74,7 @@ Xrun        rfin_run rfout_run band_run gain_run enable_run iref_run chip_run 0 
 * ----------------------------------------------------------------------------
 * It settles with the run copy, so that the two gain modes' supply powers are
 * compared at the same moment, once the run copy is back in high gain.
-Iset_low    iset_low   0          100u
+Iset_low    iset_low   0          pwl(0 0 {tramp/2} 0 {tramp} 100u)
 Xiref_low   iset_low   mirr_low   refsup  bench_iref
 Vpin_low    mirr_low   iref_low   0
 Rband_low   0          band_low   1k
@@ -91,6 +96,39 @@ Renable_off 0          enable_off 1k
 Rsrc_off    0          rfin_off   50
 Rload_off   rfout_off  0          50
 Xoff        rfin_off rfout_off band_off gain_off enable_off iref_off chip_off 0 0  lna
+
+* ----------------------------------------------------------------------------
+* Fast and slow power-up copies, as the off copy with the reference on
+* ----------------------------------------------------------------------------
+* Supplies ramped over 10 ns and 1 us beside the run copy's 300 ns, enable
+* rising 2 us after each ramp.
+.param tfast = 10n
+.param tslow = 1u
+.param tlate = 2u
+
+Vfast       sup_fast   0          pwl(0 0 {tfast} {vdd})
+Xsup_fast   sup_fast   chip_fast  bench_supply
+Iset_fast   iset_fast  0          pwl(0 0 {tfast/2} 0 {tfast} 100u)
+Xiref_fast  iset_fast  iref_fast  sup_fast  bench_iref
+Ven_fast    esrc_fast  0          pwl(0 0 {tfast+tlate} 0 {tfast+tlate+tedge} {vdd})
+Ren_fast    esrc_fast  enable_fast 1k
+Rband_fast  0          band_fast  1k
+Rgain_fast  0          gain_fast  1k
+Rsrc_fast   0          rfin_fast  50
+Rload_fast  rfout_fast 0          50
+Xfast       rfin_fast rfout_fast band_fast gain_fast enable_fast iref_fast chip_fast 0 0  lna
+
+Vslow       sup_slow   0          pwl(0 0 {tslow} {vdd})
+Xsup_slow   sup_slow   chip_slow  bench_supply
+Iset_slow   iset_slow  0          pwl(0 0 {tslow/2} 0 {tslow} 100u)
+Xiref_slow  iset_slow  iref_slow  sup_slow  bench_iref
+Ven_slow    esrc_slow  0          pwl(0 0 {tslow+tlate} 0 {tslow+tlate+tedge} {vdd})
+Ren_slow    esrc_slow  enable_slow 1k
+Rband_slow  0          band_slow  1k
+Rgain_slow  0          gain_slow  1k
+Rsrc_slow   0          rfin_slow  50
+Rload_slow  rfout_slow 0          50
+Xslow       rfin_slow rfout_slow band_slow gain_slow enable_slow iref_slow chip_slow 0 0  lna
 
 * ----------------------------------------------------------------------------
 * Copies of Rc4 and Rsk at the same corner, for Q4's and Q2's currents
@@ -117,6 +155,12 @@ Xrsk  rsk    0 0    rppd w=0.5u l=18u b=2
 +     v(xoff.xcore.steer) v(xoff.xcore.bline) v(xoff.xcore.hdrain)
 +     v(xoff.xcore.mdrain) v(xoff.xcore.smm) v(xoff.xcore.irefi) v(xoff.xcore.smr)
 +     v(xoff.xcore.cgate) v(xoff.xcore.mtop) v(xoff.xcore.htop)
++     v(chip_fast) v(xfast.emit) v(xfast.tank) v(xfast.xcore.cas) v(xfast.xcore.fout) v(xfast.xcore.sink) v(xfast.xcore.rcol)
++     v(xfast.xcore.remit) v(xfast.xcore.steer) v(xfast.xcore.bline) v(xfast.xcore.hdrain) v(xfast.xcore.mdrain) v(xfast.xcore.smm)
++     v(xfast.xcore.irefi) v(xfast.xcore.smr) v(xfast.xcore.cgate) v(xfast.xcore.mtop) v(xfast.xcore.htop)
++     v(chip_slow) v(xslow.emit) v(xslow.tank) v(xslow.xcore.cas) v(xslow.xcore.fout) v(xslow.xcore.sink) v(xslow.xcore.rcol)
++     v(xslow.xcore.remit) v(xslow.xcore.steer) v(xslow.xcore.bline) v(xslow.xcore.hdrain) v(xslow.xcore.mdrain) v(xslow.xcore.smm)
++     v(xslow.xcore.irefi) v(xslow.xcore.smr) v(xslow.xcore.cgate) v(xslow.xcore.mtop) v(xslow.xcore.htop)
 
 .control
 set num_threads=1
@@ -227,11 +271,9 @@ if vecmin(moved) > 0.05
 end
 
 * ----------------------------------------------------------------------------
-* HBT collector-emitter voltage, both copies, whole run
+* HBT collector-emitter voltage, every copy, whole run
 * ----------------------------------------------------------------------------
-* The varactor's RF-mode internal nodes jump when the transient leaves the
-* operating point, so maxima are taken from 20 ns on.
-foreach copy run off
+foreach copy run off fast slow
   let q1  = v(x{$copy}.xcore.cas) - v(x{$copy}.emit)
   let q2  = v(x{$copy}.tank) - v(x{$copy}.xcore.cas)
   let q2b = v(chip_{$copy}) - v(x{$copy}.xcore.cas)
@@ -239,18 +281,18 @@ foreach copy run off
   let q4  = v(x{$copy}.xcore.sink)
   let ref = v(x{$copy}.xcore.rcol) - v(x{$copy}.xcore.remit)
   foreach device q1 q2 q2b q3 q4 ref
-    meas tran vce_{$device}_{$copy} max {$device} from=20n to=$&tstop
+    meas tran vce_{$device}_{$copy} max {$device}
   end
   let q2b_reverse = v(x{$copy}.xcore.cas) - v(x{$copy}.xcore.steer)
-  meas tran q2b_reverse_{$copy} max q2b_reverse from=20n to=$&tstop
+  meas tran q2b_reverse_{$copy} max q2b_reverse
 end
 
 * ----------------------------------------------------------------------------
-* Thin-oxide devices, largest |Vgs|, |Vgd| and |Vds|, both copies, whole run
+* Thin-oxide devices, largest |Vgs|, |Vgd| and |Vds|, every copy, whole run
 * ----------------------------------------------------------------------------
 * Xmr and Xmg are diode-connected, so their Vgs is their Vds. Xmk and Xhk
 * cascode the units' and the helper's drains from cgate.
-foreach copy run off
+foreach copy run off fast slow
   let reference_vgs  = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.smr))
   let multiplier_vgs = abs(v(x{$copy}.xcore.irefi) - v(x{$copy}.xcore.smm))
   let multiplier_vds = abs(v(x{$copy}.xcore.mdrain) - v(x{$copy}.xcore.smm))
@@ -266,20 +308,20 @@ foreach copy run off
   let helper_cascode_vds = abs(v(x{$copy}.xcore.htop) - v(x{$copy}.xcore.hdrain))
   let helper_cascode_vgd = abs(v(x{$copy}.xcore.cgate) - v(x{$copy}.xcore.htop))
   foreach term reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd diode_vgs cascode_vgs cascode_vds cascode_vgd helper_cascode_vgs helper_cascode_vds helper_cascode_vgd
-    meas tran {$term}_{$copy} max {$term} from=20n to=$&tstop
+    meas tran {$term}_{$copy} max {$term}
   end
 end
 
 * ----------------------------------------------------------------------------
-* Worst of both copies
+* Worst of every copy
 * ----------------------------------------------------------------------------
 foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref q2b_reverse reference_vgs multiplier_vgs multiplier_vds multiplier_vgd helper_vgs helper_vds helper_vgd diode_vgs cascode_vgs cascode_vds cascode_vgd helper_cascode_vgs helper_cascode_vds helper_cascode_vgd
-  let first  = {$name}_run
-  let second = {$name}_off
-  let {$name}_max = first
-  if second > first
-    let {$name}_max = second
-  end
+  let of_run  = {$name}_run
+  let of_off  = {$name}_off
+  let of_fast = {$name}_fast
+  let of_slow = {$name}_slow
+  compose by_copy values $&of_run $&of_off $&of_fast $&of_slow
+  let {$name}_max = vecmax(by_copy)
 end
 compose by_hbt values $&vce_q1_max $&vce_q2_max $&vce_q2b_max $&vce_q3_max $&vce_q4_max $&vce_ref_max
 compose by_mirror  values $&reference_vgs_max $&multiplier_vgs_max $&multiplier_vds_max $&multiplier_vgd_max
@@ -317,5 +359,16 @@ foreach name vce_q1 vce_q2 vce_q2b vce_q3 vce_q4 vce_ref reference_vgs multiplie
   echo "{$name}_modes_max_v = $&value"
 end
 echo "q2b_vbe_reverse_max_v = $&q2b_reverse_max"
+foreach copy run off fast slow
+  let of_q1  = vce_q1_{$copy}
+  let of_q2  = vce_q2_{$copy}
+  let of_q2b = vce_q2b_{$copy}
+  let of_q3  = vce_q3_{$copy}
+  let of_q4  = vce_q4_{$copy}
+  let of_ref = vce_ref_{$copy}
+  compose by_device values $&of_q1 $&of_q2 $&of_q2b $&of_q3 $&of_q4 $&of_ref
+  let value = vecmax(by_device)
+  echo "vce_{$copy}_max_v = $&value"
+end
 .endc
 .end

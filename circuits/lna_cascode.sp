@@ -122,6 +122,15 @@ Xrhb   hold vss vss  rppd w=0.5u l=48u b=39    ; 1 Mohm
 * cost 0.25 dB of S21. Xrhc keeps that capacitance off the cascode node.
 Xrhc   hold cas vss  rppd w=0.5u l=15.7u b=5   ; 50 kohm
 
+* A supply ramp with enable low outran the megohm divider, and Q2 and Q2b
+* passed 1.6 V with cas still near 0.5 V (ff_cold, 2.1 V, 300 ns). The
+* capacitive divider on hold follows the ramp, and Xshc joins it to cas in
+* power-down only, so it stays off the cascode node in operation.
+Xshc   cas disable hold vss  sg13_hv_nmos w=10u l=0.45u ng=2
++      as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Xcht   hold vdd  cap_cmim w=28u l=28u          ; 1.2 pF, with cas's own about half the ramp
+Xchb   hold vss  cap_cmim w=23u l=23u          ; 0.8 pF
+
 * ----------------------------------------------------------------------------
 * Mode inverters
 * ----------------------------------------------------------------------------

@@ -80,4 +80,13 @@ Xrdu  vdd fhold vss  rppd w=0.5u l=64u b=19     ; 0.66 Mohm
 Xrdd  fhold vss vss  rppd w=0.5u l=71u b=19     ; 0.73 Mohm, 1.5 uA with Xrdu
 Xrdt  fhold fout vss  rppd w=0.5u l=15.7u b=5   ; 50 kohm, keeps the divider's wiring off the output
 
+* Cout into the load holds fout near 0 V through a supply ramp, which the
+* divider alone follows over microseconds: Q3 reached 1.92 V (ff_cold,
+* 2.1 V, 300 ns, enable low). The capacitive divider follows the ramp, and
+* Xsdt joins it to fout in power-down only, so the output sees no more load.
+Xsdt  fout enb fhold vss  sg13_hv_nmos w=10u l=0.45u ng=2
++     as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Xcdu  fhold vdd  cap_cmim w=64u l=64u           ; 6 pF, with Cout's 3 pF a little under half the ramp
+Xcdd  fhold vss  cap_cmim w=49u l=49u           ; 3.5 pF
+
 .ends lna_follower

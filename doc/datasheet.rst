@@ -234,7 +234,10 @@ feed, of the keep-alive and of the reference cascodes' feed, and the
 follower's and the cascode node's bleeds are switched off at their bottom.
 The bases of Q1, Q2, Q2b, Q3 and Q4 are pulled low, and the cascode node and
 the follower's output are held near their rest voltages by dividers of
-megohms, so every HBT stays below 1.5 V. The iref pin is opened by an
+megohms. Those dividers follow a supply edge only over microseconds, so each
+node also has a capacitive divider from VDD to vss, which an sg13_hv NMOS
+joins to it in power-down only. Every HBT then stays below 1.5 V, also while
+the supply ramps up with enable low. The iref pin is opened by an
 sg13_hv_pmos switch and the inner node is pulled to vss, so the LNA sinks no
 reference current and the outside source's voltage reaches no thin-oxide
 gate. The two dividers draw nearly all of the power-down current.
@@ -318,14 +321,16 @@ compression  the compression deck, tones at 5.15 and 5.3 GHz (lower setting)
              gate-to-tank voltage at each level (measure/compression.py)
 compression  the same four tones in low gain: the rows at -10 dBm
 _low_gain
-modes        a 6.5 us transient, no tone: a copy powered down, enabled with a
-             10 ns edge at 0.5 us, stepped to low gain at 2 us and back at
-             3.5 us, and powered down at 5 us, a copy in low gain throughout
-             and a copy powered down with its reference source off; the
-             reference runs from a supply of its own and the iref pin's
-             current is read in series: power-down current, turn-on and
-             turn-off, gain settling, every HBT's Vce and every thin-oxide
-             device's voltages over the whole run
+modes        an 8.5 us transient, no tone, every copy powered up from 0 V
+             with enable low: a copy ramped over 300 ns, enabled with a
+             10 ns edge at 2.5 us, stepped to low gain at 4 us and back at
+             5.5 us, and powered down at 7 us, a copy in low gain
+             throughout, a copy that stays powered down with its reference
+             source off, and copies ramped over 10 ns and 1 us and enabled
+             2 us later; the reference runs from a supply of its own and the
+             iref pin's current is read in series: power-down current,
+             turn-on and turn-off, gain settling, every HBT's Vce and every
+             thin-oxide device's voltages over the whole run
 varactor     admittance of the switched capacitor block at 5.5 GHz, with the
              well junction (schematic)
 ===========  ================================================================

@@ -659,3 +659,26 @@ temporary folder under fixed names and removes them after loading, so one
 build lost a file that the other had written (``via_stack_code_pre.py``). The
 faults check failed in CI for that reason alone. Each tree now draws with a
 temporary folder of its own.
+
+68. Power-up with enable low
+============================
+
+A receiver that is off powers up with enable low, and no bench did so: the
+modes bench started from an operating point with the supply at VDD, and
+the tran bench ramps the supply with enable following it. With the supply
+ramped over 300 ns and enable held at 0 V, Q3 reached 1.92 V and Q2 and
+Q2b 1.62 V at ff_cold and 2.1 V (1.72 V over 1 us, 1.67 V for Q2 over
+10 ns), on the extracted core. In power-down the bleeds are off, and the
+cascode node and the follower's output are held only by the megohm
+dividers, which follow a supply edge over microseconds against Cout into
+the load and the junctions on the cascode node. Each node now has a
+capacitive divider from vdd to vss on its hold node (1.2 and 0.8 pF for
+the cascode node, 6 and 3.5 pF for the output), joined to it by an sg13_hv
+NMOS that conducts in power-down only, so that neither node carries more
+load in operation. A divider joined through the existing 50 kohm or through
+a small resistor alone lagged the ramp or loaded the output, and without a
+capacitor to vss the hold node rose to the supply before the switch closed.
+The operating point of three powered-down copies at VDD then failed at
+ff_cold, although each converged alone, so every copy of the modes bench
+now starts from 0 V: the run copies over 300 ns and two more copies over
+10 ns and 1 us, each with enable rising 2 us or more after its ramp.

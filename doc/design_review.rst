@@ -10,7 +10,7 @@ now in the design and the run that covers it. Cases R1 to R8 come from the
 first review of the plan, cases S1 to S3 from the second, cases C9 to
 C14 from the review of the first cut, cases D15 to D24 from the review
 of the drawn core, cases D28 to D31 from the review of its repairs, and cases
-M32 to M35 from the review of the modes' plan. Results of R1 to S3 are from the first
+M32 to M35 from the review of the modes' plan, and case M36 from a later run of the modes. Results of R1 to S3 are from the first
 cut on the schematic. Results of C9 to C14 are from ``signoff sim`` on the
 extracted core (``records/crossings.toml`` for the crossings) unless a row
 says schematic. The five corners' figures of D15 to D24 are from the sign-off run
@@ -333,6 +333,12 @@ The findings and their coverage are given in the following table.
        (ratio 5), and the gain step in the mismatch runs.
      - sp bench: the step is 15.8 to 17.3 dB at the five corners and 15.5
        to 17.6 dB over the 20 mismatch samples at tt.
+   * - M36
+     - A 300 ns supply ramp with enable low left Q3 at 1.92 V (ff_cold,
+       2.1 V).
+     - high
+     - Capacitive dividers on both hold nodes, joined in power-down only.
+     - modes bench, ramps of 10 ns to 1 us, 2.1 V: at most 1.34 V.
 
 2. Recorded runs
 ================

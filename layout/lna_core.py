@@ -146,6 +146,8 @@ DEVICES = [
       for s in ("1", "2", "3", "4", "5", "6", "7", "8", "9", "10")],
     ("xcas.xrcb",  "rppd",    rppd("0.5u", "26u"),         ("cas", "bleed"),           "top"),
     ("xcas.xrhc",  "rppd",    rppd("0.5u", "15.7u", 5),    ("cas", "hold"),            "top"),
+    ("xcas.xshc",  "nmosHV",  {"w": "10u", "l": "0.45u", "ng": "2"},
+                                                           ("cas", "disable", "hold"), "top"),
     ("xfol.xsl",   "pmosHV",  {"w": "4u", "l": "0.4u", "ng": "2"},
                                                            ("shift", "fol_enb", "tank", "vdd"), "top"),
     ("xfol.xclv",  "cmim",    {"w": "30u", "l": "30u"},    ("tank", "shift"),          "top"),
@@ -158,6 +160,8 @@ DEVICES = [
     ("xcas.xcc2",  "cmim",    {"w": "25u", "l": "25u"},    ("cbase", "vdd"),           "top"),
     ("xfol.xrc4",  "rppd",    rppd("10u", "0.5u"),         ("sink", "fout"),           "top"),
     ("xfol.xrdt",  "rppd",    rppd("0.5u", "15.7u", 5),    ("fout", "fhold"),          "top"),
+    ("xfol.xsdt",  "nmosHV",  {"w": "10u", "l": "0.45u", "ng": "2"},
+                                                           ("fout", "fol_enb", "fhold"), "top"),
     ("xfol.xrfb",  "rppd",    rppd("0.5u", "27u"),         ("fboff", "fout"),          "top"),
     ("xfol.xrout", "rppd",    rppd("12u", "0.6u"),         ("fout", "ocap"),           "top"),
     ("xfol.xcout", "cmim",    {"w": "45u", "l": "45u"},    ("ocap", "rfout"),          "top"),
@@ -165,6 +169,11 @@ DEVICES = [
     ("xvar.xrg",   "rppd",    rppd("0.5u", "19u"),         ("band", "gate"),           "top"),
     *[("xvar.xcg" + s, "cmim", MIM70,                      ("gate", "vss"),            "top")
       for s in "ab"],
+    # power-down holds' capacitive dividers, at the band's end
+    ("xcas.xcht",  "cmim",    {"w": "28u", "l": "28u"},    ("hold", "vdd"),            "top"),
+    ("xcas.xchb",  "cmim",    {"w": "23u", "l": "23u"},    ("hold", "vss"),            "top"),
+    ("xfol.xcdu",  "cmim",    {"w": "64u", "l": "64u"},    ("fhold", "vdd"),           "top"),
+    ("xfol.xcdd",  "cmim",    {"w": "49u", "l": "49u"},    ("fhold", "vss"),           "top"),
     # band 5, undamped bypass, and band 6, the damped branch
     *[("xcb" + s,  "cmim",    MIM70,                       ("vdd", "vss"),             "supply")
       for s in "abcdi"],
@@ -843,11 +852,19 @@ def top_mos(name, x):
     _, kind, params, nets, _ = by_name[name]
     cell = pcell(kind, params)
     box = cell.dbbox()
+    ops = []
+    if kind != "pmosHV":
+        # an NMOS keeps its N+ within reach of a substrate tie of its own
+        tie = pcell("ptap1", ROW_TIE)
+        pin = pin_boxes(tie, (8, 2))[0]
+        ops.append(lambda y0, tie_x=x: place(tie, tie_x, y0 + 4.5))
+        want("ch3", "top", "vss", x + pin.center().x, 4.5 + pin.bottom, 1.5)
+        x += 2.2
     x += 2.0
     origin_x = x + 2.0 - box.left
     lift = 4.5
     draw, drops = helper(cell, origin_x, int(params["ng"]), nets[:3])
-    ops = [lambda y0: draw(y0 + lift)]
+    ops.append(lambda y0: draw(y0 + lift))
     if kind in THICK:
         ops.append(lambda y0: thick_oxide(origin_x, y0 + lift, box))
     tie_x = right = origin_x + box.right + 0.8
