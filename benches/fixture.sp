@@ -25,8 +25,8 @@ Rbond  bond   vdd   0.2
 * ----------------------------------------------------------------------------
 * Ground path, several down-bonds from the chip's vss to the bench ground
 * ----------------------------------------------------------------------------
-* Used by the ground path record only, because with it the mu row fails at
-* ff_cold on today's drawing.
+* Used by the ground path record only, because with it the mu row failed at
+* ff_cold on the drawing before the modes.
 .subckt bench_ground vss ground
 Lbond  vss   bond    0.3n
 Rbond  bond  ground  0.1
