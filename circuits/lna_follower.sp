@@ -25,7 +25,7 @@ Xpsh  pshd enb vss vss  sg13_hv_nmos w=1u l=0.45u ng=1   ; holds Q3 off in power
 Xrps  shift pshd vss  rppd w=0.5u l=15.7u b=5  ; 50 kohm, keeps the switch's wiring off the RF node
 
 * follower, 6 emitters near 1.15 mA each
-Xrs3  shift fbase vss  rppd w=8u l=0.5u         ; 25 ohm, base stopper against negative resistance
+Xrs3  shift fbase vss  rppd w=13u l=0.5u        ; 15 ohm, base stopper against negative resistance
 Xq3   vdd fbase fout vss  npn13G2 Nx=6
 
 * Q3's base sits below the tank so that its collector-base junction stays

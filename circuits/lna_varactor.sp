@@ -8,7 +8,7 @@
 * schematic and on the flat extracted core.
 
 * ----------------------------------------------------------------------------
-* Switched capacitor, 117 fingers
+* Switched capacitor, 103 fingers
 * ----------------------------------------------------------------------------
 * Inverted with the gate at 0 V (5.0 fF a finger), depleted with it at VDD
 * (2.5 fF). Single 2 um fingers, because the kit's RF model lumps the gate
@@ -120,23 +120,9 @@ Xs100  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0
 Xs101  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xs102  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xs103  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs104  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs105  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs106  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs107  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs108  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs109  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs110  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs111  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs112  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs113  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs114  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs115  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs116  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xs117  tank gate tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
-* Fixed capacitor, 108 fingers, always inverted
+* Fixed capacitor, 114 fingers, always inverted
 * ----------------------------------------------------------------------------
 * Oxide capacitance, so the tank centres track the MOS corner. One more fixed
 * finger moves the lower centre down by 10 MHz and the upper one by 14 MHz.
@@ -248,6 +234,12 @@ Xf105  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0
 Xf106  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xf107  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xf108  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xf109  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xf110  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xf111  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xf112  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xf113  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xf114  tank vss  tank tank  sg13_hv_pmos w=2u l=0.4u ng=1 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * gate feed and bypass
 Xrg   band gate vss  rppd w=0.5u l=19u       ; 10 kohm, keeps the band pin off the tank

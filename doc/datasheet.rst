@@ -123,11 +123,11 @@ conducting, so Q1 stays below 1.5 V when it has no bias.
 5.2 Tank
 --------
 
-The switched capacitor is 117 sg13_hv_pmos devices of one 2 um finger at the
-shortest pmosHV length (0.4 um), with rfmode=1. The fixed capacitor is 108
+The switched capacitor is 103 sg13_hv_pmos devices of one 2 um finger at the
+shortest pmosHV length (0.4 um), with rfmode=1. The fixed capacitor is 114
 such devices with their gates on vss, always inverted. Single 2 um fingers
 keep the inverted Q near 28 and the depleted Q near 20 in the kit's RF model,
-which lumps the gate and well resistance of each device. All 225 fingers sit
+which lumps the gate and well resistance of each device. All 217 fingers sit
 in one merged NWell of 1194.5 um2 on the tank net, with ntap strips between
 the rows and a ptap ring around it. The gates are fed through 10 kohm from the
 band pin and bypassed by 14.8 pF. The well's junction to the substrate is
@@ -141,7 +141,7 @@ finger moves the lower centre by about -10 MHz and the upper one by about
 
 Q3 is one device of six emitters. Its base is fed 0.10 to 0.19 V below the
 tank over the corners through the channel of a 4 um sg13_hv_pmos switch in
-parallel with 1.35 pF, with a 29 kohm sink, and through a 25 ohm base
+parallel with 1.35 pF, with a 29 kohm sink, and through a 15 ohm base
 stopper, so that its collector-base junction stays off at the tank's crest. Its emitter drives rfout through 19 ohm and 3 pF, and a bleed
 at rfout keeps the port resistive at low frequency. Q4 is fourteen devices of
 five emitters, 70 times the reference, with 20 ohm in its collector, a
@@ -414,7 +414,7 @@ The matching row holds Q1's eight devices, the reference's eight and Q4's
 fourteen devices with one orientation, a shorted npn13G2 dummy at each end and a
 substrate tie after every second device. Q1 sits at the input end, and the
 base ballasts of the reference, Q1 and Q4 lie side by side. The varactor's
-225 fingers fill one merged NWell at the tank pin, and Q2's and Q2b's twelve
+217 fingers fill one merged NWell at the tank pin, and Q2's and Q2b's twelve
 units stand above Q1's, so that the cascode node's track stays short.
 
 The wiring capacitance of the main nets, from Magic's extraction of the

@@ -268,9 +268,10 @@ With the core drawn, the noise figure at 5.825 GHz in the lower setting,
 where the tank gives little gain, reached 4.16 dB at the crossing of ff MOS
 with wcs passives and HBT at 85 C. The noise contributions there showed
 Q3's 74 ohm base stopper at 14% of the output noise, more than Q3 itself.
-The stopper is now 25 ohm, with mu unchanged (1.17 at least), and the
-series build-out 19 ohm instead of 23 ohm, which adds 0.45 dB of gain. The
-figure at that crossing is now 3.76 dB, and 3.48 dB at ss_hot.
+The stopper went to 25 ohm, with mu unchanged (1.17 at least), and the
+series build-out to 19 ohm instead of 23 ohm, which adds 0.45 dB of gain.
+That took the figure at that crossing to 3.76 dB on that drawing, and 3.48 dB
+at ss_hot. Note 69 gives the present stopper and figures.
 
 29. Drawing the varactor array
 ==============================
@@ -682,3 +683,39 @@ The operating point of three powered-down copies at VDD then failed at
 ff_cold, although each converged alone, so every copy of the modes bench
 now starts from 0 V: the run copies over 300 ns and two more copies over
 10 ns and 1 us, each with enable rising 2 us or more after its ramp.
+
+69. Selectivity and noise at the crossings after the modes
+==========================================================
+
+``make crossings`` on the drawing with the modes gave select_low 2.53 dB
+at ff MOS with wcs passives and HBT at -20 C (2.58 dB at 85 C) and a noise
+figure of 4.16 dB at 85 C there, in the lower setting at 5.825 GHz. Fast
+MOS raises both MOS capacitors, which are most of the tank, and wcs
+capacitors and HBT lower the centres further (at ff_cold, wcs capacitors
+alone moved them by -30 and -20 MHz and took 0.6 dB of select_low, wcs HBT
+-20 MHz and 0.4 dB). Both centres sat at 5.06 to 5.08 and 5.73 GHz there,
+so the upper setting's skirt rose at 5.25 GHz and the lower setting gave
+little gain at 5.825 GHz, where the follower's noise sets the figure (note
+28). The opposite crossing, ss MOS with bcs at 85 C, had select_high at
+4.37 dB, and the upper band's S21 at ss_hot was 12.9 dB, so the upper
+centre could not move much. Finger counts were tried on the extracted
+netlist, with the schematic changed alike (switched and fixed fingers,
+select_low at -20 C, select_high at ss MOS and 85 C, noise figure at 85 C):
+
+==================  ==========  ===========  ============
+Fingers             select_low  select_high  Noise figure
+==================  ==========  ===========  ============
+117 and 108         2.53 dB     4.37 dB      4.16 dB
+109 and 112         2.88 dB     3.92 dB      4.07 dB
+101 and 116         3.19 dB     3.45 dB      3.99 dB
+105 and 112         3.51 dB     3.19 dB      3.99 dB
+117 and 106         3.04 dB     3.88 dB      4.11 dB
+103 and 114         3.35 dB     3.32 dB      3.99 dB
+==================  ==========  ===========  ============
+
+The lower centre moves up by about 80 MHz with 103 switched and 114 fixed
+fingers, and the upper one by about 10 MHz. The noise figure then still sat
+at the limit, so the follower's base stopper went from 25 to 15 ohm, which
+took it to 3.92 dB with mu unchanged (1.097 at least, set near 0.1 GHz).
+The crossings' sp and noise rows are now held in signoff/lna_crossings.toml,
+which CI runs.

@@ -10,7 +10,7 @@ now in the design and the run that covers it. Cases R1 to R8 come from the
 first review of the plan, cases S1 to S3 from the second, cases C9 to
 C14 from the review of the first cut, cases D15 to D24 from the review
 of the drawn core, cases D28 to D31 from the review of its repairs, and cases
-M32 to M35 from the review of the modes' plan, and case M36 from a later run of the modes. Results of R1 to S3 are from the first
+M32 to M35 from the review of the modes' plan, and cases M36 and M37 from later runs of the modes and of the crossings. Results of R1 to S3 are from the first
 cut on the schematic. Results of C9 to C14 are from ``signoff sim`` on the
 extracted core (``records/crossings.toml`` for the crossings) unless a row
 says schematic. The five corners' figures of D15 to D24 are from the sign-off run
@@ -154,7 +154,7 @@ The findings and their coverage are given in the following table.
        devices drawn apart need about 2650 um2, and a capacitance-only
        extraction loses it.
      - high
-     - One merged NWell for the 234 fingers with ntap strips and a ptap
+     - One merged NWell for all the fingers with ntap strips and a ptap
        ring. Its junction (ddnwpsub with 2 kohm of estimated substrate
        resistance) sits in lna.sp, sized from the area and perimeter that
        layout/lna_core.py prints (1194.5 um2, 141.0 um). The tank was
@@ -182,15 +182,16 @@ The findings and their coverage are given in the following table.
        with bcs), and a 5% change of Ld broke one row at tt.
      - high
      - Single 2 um fingers for a higher capacitor Q, the well junction
-       counted, centres near 5.20 and 5.89 GHz at tt on the extracted core,
-       and a 25 ohm base stopper for noise at the band edges (note 28).
+       counted, centres near 5.24 and 5.83 GHz at tt on the extracted core,
+       and a 15 ohm base stopper for noise at the band edges (notes 28
+       and 69).
      - make crossings on the drawn core, section 3.
    * - C14
      - The follower's base stopper was an rppd of l = 0.3 um, below the
        PCell's 0.5 um.
      - low
-     - Every rppd has l of 0.5 um or more. The stopper is now 8/0.5 um
-       (25 ohm).
+     - Every rppd has l of 0.5 um or more. The stopper is now 13/0.5 um
+       (15 ohm).
      - LVS of the drawn core (signoff run signoff/lna_core.toml).
 
    * - D15
@@ -339,6 +340,12 @@ The findings and their coverage are given in the following table.
      - high
      - Capacitive dividers on both hold nodes, joined in power-down only.
      - modes bench, ramps of 10 ns to 1 us, 2.1 V: at most 1.34 V.
+   * - M37
+     - At ff MOS with wcs passives select_low fell to 2.53 dB and the noise
+       figure rose to 4.16 dB.
+     - medium
+     - 103 switched, 114 fixed fingers, 15 ohm stopper (note 69).
+     - signoff/lna_crossings.toml in CI.
 
 2. Recorded runs
 ================

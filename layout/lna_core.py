@@ -153,7 +153,7 @@ DEVICES = [
     ("xfol.xclv",  "cmim",    {"w": "30u", "l": "30u"},    ("tank", "shift"),          "top"),
     ("xfol.xrsk",  "rppd",    rppd("0.5u", "18u", 2),      ("shift", "skoff"),         "top"),
     ("xfol.xrps",  "rppd",    rppd("0.5u", "15.7u", 5),    ("shift", "pshd"),          "top"),
-    ("xfol.xrs3",  "rppd",    rppd("8u", "0.5u"),          ("shift", "fbase"),         "top"),
+    ("xfol.xrs3",  "rppd",    rppd("13u", "0.5u"),         ("shift", "fbase"),         "top"),
     ("xfol.xq3",   "npn13G2", {"Nx": 6},                   ("vdd", "fbase", "fout"),   "top"),
     ("xcas.xrc2",  "rppd",    rppd("0.5u", "3u"),          ("split", "cbase"),         "top"),
     ("xcas.xrd2",  "rppd",    rppd("0.5u", "15.7u", 5),    ("cbase", "vss"),           "top"),
@@ -182,8 +182,8 @@ DEVICES = [
       for s in "efgh"],
 ]
 
-SWITCHED = 117                  # xvar.xs001 .., gate on "gate"
-FIXED = 108                     # xvar.xf001 .., gate on vss
+SWITCHED = 103                  # xvar.xs001 .., gate on "gate"
+FIXED = 114                     # xvar.xf001 .., gate on vss
 FINGER = {"w": "2u", "l": "0.4u", "ng": "1"}
 
 

@@ -22,7 +22,7 @@ on its extraction.
                   tank ----+-----------+----- switch||1.35p --+-- 25 -- Q3  follower
                            |           |      (enable)                  |
                    vdd     |    MOS capacitors                          +-- Rout --||--+-- rfout
-                    |      |    117 switched, 108 fixed                 |  19 ohm  Cout |
+                    |      |    103 switched, 114 fixed                 |  19 ohm  Cout |
                    Rc2 --- Q2 (2 x 2)  gates: Rg -- band               Rc4           Rbleed
                     |      |   |                                        |              |
                    Cc2     Q1 (8 x 5 emitters)                          Q4  sink       vss
@@ -135,7 +135,7 @@ build/venv by both commands below.
 | `make test` | compiles the model, draws and extracts the core, runs the own rule checks and the tests (pytest), prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
 On 8 cores `make test` took 37 minutes for the spec check of signoff/lna.toml alone in the run of `.ci/run` at 8c8a962, above the 30 minutes aimed at: the compression benches at four tones in both gain modes are most of it. The signed-off
-netlist merges the 234 MOS capacitor fingers into two kit devices with m,
+netlist merges the 217 MOS capacitor fingers into two kit devices with m,
 which is exact for fingers whose drain, source and well share one net and
 makes the tran bench about fourteen times faster.
 
