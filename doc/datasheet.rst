@@ -98,10 +98,14 @@ stated maximum input is -10 dBm (section 6).
 The corners of the specification move MOS and passive capacitance together.
 The short benches were also run at six crossings of the corner ranges (ff
 MOS with wcs passives and HBT, ss MOS with bcs, at both ends of supply and
-temperature) with ``records/crossings.toml`` (``make crossings``). signoff's
-row lines of that run are kept in doc/records/crossings.txt. Every row was
-met there, the selectivity with at least 3.3 dB. That record is of the
-drawing before the modes, and has not been run again on this one.
+temperature) with ``records/crossings.toml`` (``make crossings`` at commit
+94abec7, extracted core). signoff's row lines of that run are kept in
+doc/records/crossings.txt. Every row of the specification is met there, the
+selectivity with at least 3.32 dB and the noise figure at 3.92 dB at most
+(ff MOS with wcs passives and HBT, 85 C). The own row keep_alive is missed
+there as at ss_cold (section 10). The specification's sp and noise rows at
+the six crossings are also a sign-off configuration of their own,
+signoff/lna_crossings.toml, which CI runs.
 
 5. Circuit
 ==========

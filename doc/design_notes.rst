@@ -684,6 +684,13 @@ ff_cold, although each converged alone, so every copy of the modes bench
 now starts from 0 V: the run copies over 300 ns and two more copies over
 10 ns and 1 us, each with enable rising 2 us or more after its ramp.
 
+On the extracted core the upper band edge's input 1-dB point at ff_cold
+fell from -21.42 to -21.52 dBm with this change (its output 1-dB point from
+-2.57 to -2.70 dBm), against the own row's -21.6 dBm. The same devices added
+by hand to the previous extraction gave -21.40 dBm, so the loss comes with
+the redrawn top band, where the follower's parts moved to make room for the
+switches. Its cause within the drawing was not found.
+
 69. Selectivity and noise at the crossings after the modes
 ==========================================================
 

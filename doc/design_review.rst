@@ -388,8 +388,12 @@ core at the six crossings that ``records/crossings.toml`` defines (ff MOS
 with wcs resistors, capacitors and HBT at 2.1 V, 85 C and -20 C; ss MOS with
 bcs at 1.9 V, -20 C and 85 C; ff with bcs at 1.9 V and 85 C; ss with wcs at
 2.1 V and -20 C). ``make crossings`` keeps signoff's own row lines in
-doc/records/crossings.txt, with the commit they were run at. Every row is
-met there. The closest are select_low at 3.31 dB (ff MOS, wcs, -20 C),
-select_high at 3.37 dB (ss MOS, bcs, 85 C) and the noise figure at 3.80 dB
-(ff MOS, wcs, 85 C). That crossing misses the stretch goal of 3.5 dB, which
-the specification sets at tt alone.
+doc/records/crossings.txt, with the commit they were run at (94abec7, the
+extracted core with 103 switched and 114 fixed fingers). Every row of the
+specification is met there. The closest are select_low at 3.32 dB (ff MOS,
+wcs, -20 C), select_high at 3.36 dB (ss MOS, bcs, 85 C) and the noise figure
+at 3.92 dB (ff MOS, wcs, 85 C). That crossing misses the stretch goal of
+3.5 dB, which the specification sets at tt alone. The own row keep_alive is
+missed at ss MOS with bcs at -20 C (2.59 uA), as it is at ss_cold
+(signoff/pending). signoff/lna_crossings.toml holds the specification's sp
+and noise rows at the six crossings, and CI runs it.
