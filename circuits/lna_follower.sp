@@ -40,7 +40,7 @@ Xrbl  rfout vss vss  rppd w=0.5u l=2u           ; bleed
 * sink, 14 x 5 emitters, 70/8 of the reference
 * The follower, not the tank, compresses first at the upper band edge. At 65
 * emitters the input 1-dB point at 5.825 GHz and ff_cold was -21.96 dBm; at
-* 70, with the 2 um bleed, it is -21.42 dBm, and the supply takes 22.3 mW at
+* 70, with the 2 um bleed, it is -21.53 dBm, and the supply takes 22.3 mW at
 * tt and 24.9 mW with the reference 3 sigma small.
 Xrc4  fout sink vss  rppd w=10u l=0.5u          ; drops 0.13 V, so Q4 stays below 1.5 V
 Xq4a  sink sbase vss vss  npn13G2 Nx=5

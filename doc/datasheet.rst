@@ -65,11 +65,8 @@ Corners                          tt 2.0 V 27 C, ss_cold 1.9 V -20 C,
 =============================
 
 The following table gives each figure at each corner from ``signoff run
-signoff/lna.toml`` at commit 03018be for the sp, noise, tran, varactor,
-compression and modes benches (that run was stopped before its faults), and
-from ``signoff sim`` of the bias and model benches at commit bf9235f, which
-draws and extracts the same core (``make tables`` on those runs). The sign-off
-run of ``.ci/run`` at commit 8c8a962 gave the same bias and tran figures. The Source
+signoff/lna.toml`` at commit d0f4180, the drawing that sections 5 and 9
+describe (``make tables`` on that run). The Source
 column says whether a figure comes from the extracted core, from the
 varactor block's schematic or from the behavioural model. The band figures
 are the worst over the band, and the highest Vce and the helper's voltages
@@ -80,8 +77,8 @@ tran bench with its tones on.
 .. include:: corner_tables.rst
 
 With 20 fixed-seed mismatch samples at tt, S21 in the lower band is at least
-16.1 dB, in the upper band at least 14.9 dB, and the supply power is 21.4 to
-23.6 mW against the specification's 26 mW (the same run, extracted core). The kit gives every npn13G2 instance its own 10% area
+16.9 dB, in the upper band at least 14.9 dB, and the supply power is 21.4 to
+23.2 mW against the specification's 26 mW (the same run, extracted core). The kit gives every npn13G2 instance its own 10% area
 spread, so the reference is built from eight instances (3.5%). With the
 reference's area at -3 sigma of that spread, emulated by the reference
 current over 0.894, the supply power at tt is 24.90 mW
@@ -255,10 +252,10 @@ corner, the timing rows at the corner's own supply.
 
 .. include:: corner_tables_modes.rst
 
-The gain step is 16.1 to 17.3 dB in the lower setting and 15.8 to 16.9 dB in
-the upper one at the five corners, and 15.5 to 17.6 dB over the 20 mismatch
+The gain step is 16.0 to 17.1 dB in the lower setting and 15.7 to 16.8 dB in
+the upper one at the five corners, and 15.1 to 18.0 dB over the 20 mismatch
 samples at tt. In low gain S11 is at most -8.8 dB (ff_cold), mu at least
-1.10, the peak S21 -0.7 to 3.0 dB and the noise figure 13.4 to 15.7 dB. Low
+1.10, the peak S21 -0.5 to 3.2 dB and the noise figure 12.9 to 15.2 dB. Low
 gain does not compress by 1 dB up to the compression bench's last step of
 -10 dBm at any corner, and there every HBT stays at or below 1.31 V and the
 MOS capacitors at or below 2.35 V from gate to tank at 2.1 V. The stated
@@ -267,11 +264,11 @@ every corner, with the Vce of the table's two stress rows.
 
 In power-down the LNA draws 2.3 to 2.9 uA from vdd and the iref pin together
 at 2.1 V, with the outside reference source on or off, nearly all of it in
-the two dividers. Turn-on takes at most 0.84 us (ss_cold), turn-off at most
+the two dividers. Turn-on takes at most 0.72 us (ss_cold), turn-off at most
 0.18 us, and a gain step settles within 0.49 us. Through every transition
-each HBT stays at or below 1.36 V, Q2b's emitter junction is reversed by at
+each HBT stays at or below 1.34 V, Q2b's emitter junction is reversed by at
 most 1.32 V against the kit's 1.6 V, and every thin-oxide device stays at or
-below 1.17 V (the multiplier's cascode, at ff_hot as enable rises). At tt the
+below 1.12 V (the multiplier's cascode, at ff_hot as enable rises). At tt the
 supply power in low gain is 1.4 uW below that in high gain, read on two
 copies at the same moment. With enable high and the reference source off,
 the supply current is 0.31 to 0.58 mA.
@@ -402,7 +399,7 @@ run again on this one.
 
 The core is drawn by layout/lna_core.py, one KLayout script that places the
 kit's PCells (npn13G2, pmosHV, nmosHV, nmos, rppd, cmim, ptap1) and wires
-them (``make gds``). It measures 1209.0 by 613.7 um, most of its width taken
+them (``make gds``). It measures 1209.0 by 615.7 um, most of its width taken
 by the mode switches and the megohm dividers in the resistor band. The devices sit in five bands,
 from the bottom: the large capacitors, the resistors, the bias devices and
 the mode switches, the matching row, the cascode's units with the varactor
@@ -428,12 +425,12 @@ following table.
 ==========  ========  ==================================================
 Net         fF        Note
 ==========  ========  ==================================================
-tank        126.4     of which about 75 fF are the fingers' own fringe
+tank        126.6     of which about 75 fF are the fingers' own fringe
 base        70.7      Q1's row is about 160 um long
 emit        74.9      with 18.0 fF to base, beside Cx
-cas         128.6     its drops cross the 23 nets of the channel below the
+cas         135.1     its drops cross the 23 nets of the channel below the
                       top band; 0.2 dB of noise figure at ss_hot (note 60)
-rfout       74.9
+rfout       74.4
 ==========  ========  ==================================================
 
 The drawn core passes the kit's DRC with no violation and matches its

@@ -121,7 +121,7 @@ The findings and their coverage are given in the following table.
        and 5.7 GHz (upper setting) and switch them with C.
      - model bench at five corners (signoff sim on the extracted core):
        g3 fitted per setting, -4.43 and -3.94 A/V3 at tt in the lower and
-       upper setting. IIP3 at least -8.96 dBm (ff_cold). The two-tone record
+       upper setting. IIP3 at least -8.77 dBm (ff_cold). The two-tone record
        at tt (make twotone-record) agrees within 0.4 dB.
    * - C9
      - lna_core had no capacitor from vdd to vss, so the tank's AC ground
@@ -274,8 +274,8 @@ The findings and their coverage are given in the following table.
        the worst tone. The edge still compressed first at ff_cold
        (-21.96 dBm after the tank was recentred), so the sink has 70
        emitters and the output bleed is 2 um long (note 61).
-     - compression bench, five corners: input P1dB at least -20.46 dBm in the
-       lower setting and -21.42 dBm in the upper one (ff_cold, 5.825 GHz),
+     - compression bench, five corners: input P1dB at least -20.55 dBm in the
+       lower setting and -21.53 dBm in the upper one (ff_cold, 5.825 GHz),
        against -21.6 dBm.
    * - D30
      - The multiplier's drain hung from vdd, so its clamp conducted into
@@ -307,7 +307,7 @@ The findings and their coverage are given in the following table.
        follower's feeds, the bleeds switched, the bases pulled low, and the
        cascode node and the follower's output held by megohm dividers.
      - modes bench, five corners at 2.1 V: 2.3 to 2.9 uA in power-down;
-       every HBT at most 1.36 V in power-down and through both transitions.
+       every HBT at most 1.34 V in power-down and through both transitions.
    * - M33
      - The reference pin in power-down either sinks 100 uA or lifts the
        thin-oxide gates to 2.1 V.
@@ -316,7 +316,7 @@ The findings and their coverage are given in the following table.
        vss. The modes bench runs the outside source from a supply of its own
        and reads the pin's current in series.
      - modes bench, five corners at 2.1 V: the same 2.3 to 2.9 uA with the
-       source on and off; every thin-oxide device at most 1.17 V.
+       source on and off; every thin-oxide device at most 1.12 V.
    * - M34
      - A zero-biased Schottky clamp at the tank conducts 1 to 3 mA at the
        crest of the 1-dB point and adds about 120 fF that does not track the
@@ -332,8 +332,8 @@ The findings and their coverage are given in the following table.
      - high
      - Q2 and Q2b from equal units of two emitters, two and ten of them
        (ratio 5), and the gain step in the mismatch runs.
-     - sp bench: the step is 15.8 to 17.3 dB at the five corners and 15.5
-       to 17.6 dB over the 20 mismatch samples at tt.
+     - sp bench: the step is 15.7 to 17.1 dB at the five corners and 15.1
+       to 18.0 dB over the 20 mismatch samples at tt.
    * - M36
      - A 300 ns supply ramp with enable low left Q3 at 1.92 V (ff_cold,
        2.1 V).

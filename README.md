@@ -44,31 +44,27 @@ on its extraction.
 
 The table gives the worst value over the five corners of the specification
 (tt, ss_cold, ss_hot, ff_cold, ff_hot), simulated on the extracted core with
-the lumped coils. The bias and tran rows come from the sign-off run of
-`.ci/run` on a clean clone at commit 8c8a962, the model rows from `signoff
-sim` of the model bench at commit bf9235f, and the other rows from `signoff
-run signoff/lna.toml` at commit 03018be, which was stopped before its faults.
-The three commits draw and extract the same core, and between 03018be and
-8c8a962 only the bias bench changed, to start from a supply ramp. The
-verdicts are given below the table.
+the lumped coils, from `signoff run signoff/lna.toml` at commit d0f4180 (the
+drawing with 103 switched and 114 fixed MOS capacitor fingers and the 15 ohm
+follower base stopper). The verdicts are given below the table.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21, lower setting, 5.15 to 5.35 GHz | at least 12 dB | 15.0 dB | ss_hot | sp bench, extracted |
+| S21, lower setting, 5.15 to 5.35 GHz | at least 12 dB | 14.7 dB | ss_hot | sp bench, extracted |
 | S21, upper setting, 5.47 to 5.825 GHz | at least 12 dB | 12.8 dB | ss_hot | sp bench, extracted |
 | S11, both settings, 5.15 to 5.825 GHz | at most -6 dB | -9.0 dB | ff_cold | sp bench, extracted |
-| S21 at 5.25 GHz, lower over upper setting | at least 3 dB | 3.7 dB | ff_cold | sp bench, extracted |
-| S21 at 5.75 GHz, upper over lower setting | at least 3 dB | 5.1 dB | ss_hot | sp bench, extracted |
+| S21 at 5.25 GHz, lower over upper setting | at least 3 dB | 4.1 dB | ff_cold | sp bench, extracted |
+| S21 at 5.75 GHz, upper over lower setting | at least 3 dB | 4.3 dB | ss_hot | sp bench, extracted |
 | Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.10 | ss_cold | sp bench, extracted |
-| Noise figure, 5.15 to 5.825 GHz | at most 4.0 dB | 3.87 dB | ss_hot | noise bench, extracted |
-| Noise figure at tt (stretch) | at most 3.5 dB | 2.66 dB | tt | noise bench, extracted |
+| Noise figure, 5.15 to 5.825 GHz | at most 4.0 dB | 3.73 dB | ss_hot | noise bench, extracted |
+| Noise figure at tt (stretch) | at most 3.5 dB | 2.54 dB | tt | noise bench, extracted |
 | Tone gain from power-up, both settings | at least 12 dB | 14.9 dB | ss_hot | tran bench, extracted |
 | Supply power at 2.0 V, 27 C, tt | at most 26 mW | 22.3 mW | tt | tran bench, extracted |
-| Supply power, 20 mismatch samples | at most 26 mW | 23.6 mW | tt | tran bench, extracted |
-| S21 with 20 mismatch samples, lower / upper band | at least 12 dB | 16.1 / 14.9 dB | tt | sp bench, extracted |
+| Supply power, 20 mismatch samples | at most 26 mW | 23.2 mW | tt | tran bench, extracted |
+| S21 with 20 mismatch samples, lower / upper band | at least 12 dB | 16.9 / 14.9 dB | tt | sp bench, extracted |
 | Highest HBT Vce at 2.1 V from power-up | at most 1.5 V | 1.45 V | ff_cold | tran bench, extracted |
 | Mirror overshoot on a reference step | at most 20% | 9.4% | ff_cold | bias bench, extracted |
-| Input P1dB, worst tone of each setting (own rows) | at least -21.6 dBm | -21.42 dBm | ff_cold, 5.825 GHz | compression bench, extracted |
+| Input P1dB, worst tone of each setting (own rows) | at least -21.6 dBm | -21.53 dBm | ff_cold, 5.825 GHz | compression bench, extracted |
 | HBT Vce at the stated maximum input of -22 dBm, high gain, 2.1 V (own row) | at most 1.5 V | 1.40 V | ff_cold | compression bench, extracted |
 | MOS capacitor gate to tank at -22 dBm, 2.1 V (own row) | at most 3.0 V | 2.53 V | ff_cold | compression bench, extracted |
 | Q1 and Q4 Vce with the reference off, 2.1 V (own rows) | at most 1.5 V | 1.32 V | ff_hot | bias bench, extracted |
@@ -77,16 +73,16 @@ verdicts are given below the table.
 | VDD - V(iref) (own row) | at least 0.3 V | 0.43 V | ss_cold | bias bench, extracted |
 | Supply current, enable high, reference off (own row) | at most 1 mA | 0.58 mA | ff_hot | bias bench, extracted |
 | Q1 and Q4 held by the keep-alive, reference off (own row) | at least 5 uA | 1.45 uA, unmet | ss_cold | bias bench, extracted |
-| Gain step at 5.25 / 5.75 GHz (own rows) | 12 to 20 dB | 15.8 to 17.3 dB | ss_hot, ff_cold | sp bench, extracted |
-| Gain step, 20 mismatch samples (own rows) | 12 to 20 dB | 15.5 to 17.6 dB | tt | sp bench, extracted |
+| Gain step at 5.25 / 5.75 GHz (own rows) | 12 to 20 dB | 15.7 to 17.1 dB | ss_hot, ff_cold | sp bench, extracted |
+| Gain step, 20 mismatch samples (own rows) | 12 to 20 dB | 15.1 to 18.0 dB | tt | sp bench, extracted |
 | S11 and mu in low gain (own rows) | at most -6 dB, above 1 | -8.8 dB, 1.10 | ff_cold, ss_cold | sp bench, extracted |
 | HBT Vce at -10 dBm in low gain, 2.1 V (own row) | at most 1.5 V | 1.31 V | ff_hot | compression_low_gain bench, extracted |
 | Power-down current, reference source on / off, 2.1 V (own rows) | at most 10 uA | 2.9 / 2.9 uA | ff_cold | modes bench, extracted |
-| Turn-on / turn-off (own rows) | at most 1 us | 0.84 / 0.18 us | ss_cold | modes bench, extracted |
+| Turn-on / turn-off (own rows) | at most 1 us | 0.72 / 0.18 us | ss_cold | modes bench, extracted |
 | Gain step settling, either way (own row) | at most 1 us | 0.49 us | ss_hot | modes bench, extracted |
-| HBT Vce / thin-oxide voltage through the modes, 2.1 V (own rows) | at most 1.5 / 1.2 V | 1.36 / 1.17 V | ss_hot, ff_hot | modes bench, extracted |
+| HBT Vce / thin-oxide voltage through the modes, 2.1 V (own rows) | at most 1.5 / 1.2 V | 1.34 / 1.12 V | ff_hot | modes bench, extracted |
 | Supply power in high gain less low gain (own row) | at least 0 | 1.4 uW | tt | modes bench, extracted |
-| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | -8.96 dBm | ff_cold | model bench, model fitted to the extracted core |
+| IIP3, tones 1 MHz apart, both settings | at least -12 dBm | -8.77 dBm | ff_cold | model bench, model fitted to the extracted core |
 | Model against transistors, peak gain in each band | within 1 dB | 0.023 dB | ff_cold | model bench, model and extracted core |
 
 The behavioural model (model/lna.va, Verilog-A compiled by OpenVAF) is fitted
@@ -95,23 +91,18 @@ with g1, g3 and the tank fitted for each setting. A transistor two-tone run at
 tt (`make twotone-record`) gave an IIP3 within 0.4 dB of the model's on the
 drawing before the modes; it has not been run again on this one.
 
-In the run of `.ci/run` at 8c8a962, `signoff run signoff/lna.toml` ended in
-SIGNOFF FAIL. Its spec check was open with 47 of 48 items met: the own row
-keep_alive (Q1 held at 1.45 uA at ss_cold with the reference off, against
-5 uA) stands in signoff/pending. Its faults check failed because the two
-faults that redraw the core built at once and raced for the kit's PCell
-library's temporary files, so no fault was judged. Commit 7452da2 gives each
-tree a temporary folder of its own. On that commit the two builds ran at once
-without error, the steering fault gave a gain step of -16.1 to -17.3 dB at the
-five corners (`signoff sim`, caught by gain_step_low) and the sink fault an
-IIP3 of -17.7 dBm at tt (caught by iip3_low), but the faults check of
-`signoff run` has not been run to its end on it. With keep_alive open, the
-verdict expected of `signoff run signoff/lna.toml` is SIGNOFF OPEN, not
-SIGNOFF PASS.
+In that run `signoff run signoff/lna.toml` ended in SIGNOFF OPEN. Its spec
+check was open with 47 of 48 items met: the own row keep_alive (Q1 held at
+1.45 uA at ss_cold with the reference off, against 5 uA) stands in
+signoff/pending. Its faults check caught each of its three planted faults:
+the tank coil's prefix by s21_low, the steering switch's swapped polarity by
+gain_step_low (a gain step of -16.0 to -17.1 dB at the five corners) and
+Q4's devices with one emitter each by iip3_low (-21.3 dBm at ff_cold). With keep_alive
+open, the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
 
 The drawn core (signoff/lna_core.toml) passes the kit's DRC and LVS, and its
 tone gain from power-up is at least 14.9 dB at its three corners: `signoff
-run signoff/lna_core.toml` ended in SIGNOFF PASS at commit 7452da2. The
+run signoff/lna_core.toml` ended in SIGNOFF PASS at commit d0f4180. The
 datasheet (doc/datasheet.rst) gives every figure at every corner, and
 doc/plots holds S21, S11, the noise figure and the compression curve at tt,
 which are of the drawing before the modes and were not made again (`make`),
@@ -134,7 +125,7 @@ build/venv by both commands below.
 | `make` | runs every bench at the typical corner and writes build/results/table.md and the plots in doc/plots |
 | `make test` | compiles the model, draws and extracts the core, runs the own rule checks and the tests (pytest), prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
-On 8 cores `make test` took 37 minutes for the spec check of signoff/lna.toml alone in the run of `.ci/run` at 8c8a962, above the 30 minutes aimed at: the compression benches at four tones in both gain modes are most of it. The signed-off
+On 8 cores the spec check of signoff/lna.toml took 41 minutes and its faults check 8 minutes in the run at d0f4180, above the 30 minutes aimed at: the compression benches at four tones in both gain modes and the modes bench are most of it. The signed-off
 netlist merges the 217 MOS capacitor fingers into two kit devices with m,
 which is exact for fingers whose drain, source and well share one net and
 makes the tran bench about fourteen times faster.
@@ -182,7 +173,7 @@ ground, because with its down-bonds (0.3 nH) mu falls to 0.73 at ff_cold on
 the drawing before the modes (doc/records/ground_path.txt), not run again on
 this one. The tone records through the modes (`make
 modes-record`) have not yet run to their end. The noise figure at ss_hot is
-3.87 dB, 0.13 dB inside the specification's 4.0 dB, because the cascode
+3.73 dB, 0.27 dB inside the specification's 4.0 dB, because the cascode
 node's wiring in this drawing costs about 0.2 dB (design note 60), and the
-upper band edge's input 1-dB point at ff_cold is -21.42 dBm against the own
-row's -21.6 dBm; both margins are thin.
+upper band edge's input 1-dB point at ff_cold is -21.53 dBm against the own
+row's -21.6 dBm, 0.07 dB inside; both margins are thin.
