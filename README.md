@@ -91,7 +91,8 @@ with g1, g3 and the tank fitted for each setting. A transistor two-tone run at
 tt (`make twotone-record`) gave an IIP3 within 0.4 dB of the model's on the
 drawing before the modes; it has not been run again on this one.
 
-In that run `signoff run signoff/lna.toml` ended in SIGNOFF OPEN. Its spec
+The run of `signoff run signoff/lna.toml` at d0f4180 that the table comes
+from ended in SIGNOFF OPEN. Its spec
 check was open with 47 of 48 items met: the own row keep_alive (Q1 held at
 1.45 uA at ss_cold with the reference off, against 5 uA) stands in
 signoff/pending. Its faults check caught each of its three planted faults:
@@ -125,7 +126,7 @@ build/venv by both commands below.
 | `make` | runs every bench at the typical corner and writes build/results/table.md and the plots in doc/plots |
 | `make test` | compiles the model, draws and extracts the core, runs the own rule checks and the tests (pytest), prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
-On 8 cores the spec check of signoff/lna.toml took 41 minutes and its faults check 8 minutes in the run at d0f4180, above the 30 minutes aimed at: the compression benches at four tones in both gain modes and the modes bench are most of it. The signed-off
+On 8 cores the run of `.ci/run` on a clean clone at 087f26a took about 68 minutes, 51 of them for the spec check of signoff/lna.toml and 10 for its faults check, above the 30 minutes aimed at: the compression benches at four tones in both gain modes and the modes bench are most of it. The signed-off
 netlist merges the 217 MOS capacitor fingers into two kit devices with m,
 which is exact for fingers whose drain, source and well share one net and
 makes the tran bench about fourteen times faster.
